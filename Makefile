@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := albite_comparator albite_bootstrap_switch albite_driver
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists cdac cosim clean
+
+all: netlists cdac cosim
+
+netlists: $(NETLISTS)
+
+# netlist one cell at a time, since xschem runs that start together can exit without a netlist
+.NOTPARALLEL: netlists
+build/cells/%.spice: cells/%.sch cells/%.sym
+	mkdir -p build/cells $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/cells -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+COSIM_SOURCES := rtl/albite_sar_cosim.sv rtl/albite_sar.sv
+COSIM_WORK := build/cosim/work
+
+cosim: build/cosim/albite_sar_cosim.so
+
+# vlnggen names its library after the first .v argument and calls it .so when
+# there is none, and it exits 0 even when Verilator fails. Build in a folder of
+# its own, check the port layout that the d_cosim instances rely on, and only
+# then rename the library.
+build/cosim/albite_sar_cosim.so: $(COSIM_SOURCES)
+	rm -rf $(COSIM_WORK) $@
+	mkdir -p $(COSIM_WORK)
+	cd $(COSIM_WORK) && ngspice vlnggen -- --top-module albite_sar_cosim $(COSIM_SOURCES:%=$(CURDIR)/%)
+	test -s $(COSIM_WORK)/.so
+	test "$$(cat $(COSIM_WORK)/_obj_dir/inputs.h $(COSIM_WORK)/_obj_dir/outputs.h | grep VL_DATA | tr '\n' ' ')" \
+		= 'VL_DATA(8,in,2,0) VL_DATA(16,out_high,14,0) VL_DATA(,out_low,31,0) '
+	mv $(COSIM_WORK)/.so $@
+
+cdac:
+	$(PYTHON) spice/albite_cdac.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,122 @@
+SAR logic
+=========
+
+The SAR logic (``albite_sar``, in ``rtl/albite_sar.sv``) runs the conversion frame, sets the bottom plates of both DACs and returns the result. Every register is clocked on the falling edge of ``clk``, and every output comes straight from a register. A 4-bit step counter walks through the 16 cycles of the frame. The decisions are not stored separately, because each one is already held in the level vectors. A P-side upper half is still at vrefp only when its decision was 0, so the result is read from ``level_p`` when the last decision arrives. This keeps the block at 51 registers.
+
+Ports
+-----
+
+======== ========= ====== =========================================================================
+port     direction width  function
+======== ========= ====== =========================================================================
+clk      input     1      32 MHz clock, the same pin that clocks the comparator
+rst_n    input     1      synchronous reset, active low, sampled on the falling edge
+decision input     1      the comparator's SR latch output, 1 when top_p is higher
+sample   output    1      1 closes both sampling switches (tracking)
+enable   output    1      gates the comparator clock, 1 during cycles 0 to 9
+level_p  output    17     bottom-plate levels of the P DAC, 1 selects vrefp
+level_n  output    17     bottom-plate levels of the N DAC, 1 selects vrefp
+data     output    10     result, MSB first (``data[9]`` is decision 0)
+valid    output    1      1 for one cycle after the falling edge of cycle 9, when ``data`` is new
+======== ========= ====== =========================================================================
+
+Frame
+-----
+
+A conversion takes 16 cycles of 31.25 ns, numbered from the first comparison. The comparator evaluates while the clock is high in cycles 0 to 9. The logic acts at the falling edge of each cycle as follows.
+
+============== ==================================================================================
+falling edge   action
+============== ==================================================================================
+cycle 0 to 7   decision n is applied to weight k = 8 - n (see below)
+cycle 8        the LSB unit of the higher side falls to vrefn
+cycle 9        ``data`` is loaded and ``valid`` set, ``enable`` cleared, both level vectors return
+               to 17'h15555 and ``sample`` is set
+cycle 10       ``valid`` is cleared
+cycle 15       ``sample`` is cleared and ``enable`` set, half a cycle before comparison 0
+============== ==================================================================================
+
+Tracking therefore lasts cycles 10 to 15 (187.5 ns). Since ``enable`` changes only on falling edges, the clock gate in the comparator never sees it change while the clock is high.
+
+For weight k the upper half is driven by ``level[2k]`` and the lower half by ``level[2k-1]``. The sampling state is 17'h15555 on both sides, with every upper half and the LSB unit at vrefp and every lower half at vrefn.
+
+========== ======================================== ========================================
+decision   P side                                   N side
+========== ======================================== ========================================
+1          ``level_p[2k]`` falls to 0               ``level_n[2k-1]`` rises to 1
+0          ``level_p[2k-1]`` rises to 1             ``level_n[2k]`` falls to 0
+========== ======================================== ========================================
+
+After comparison 8, ``level_p[0]`` falls on a 1 and ``level_n[0]`` falls on a 0. Comparison 9 switches nothing. An input beyond the DAC's reach gives the same decision every time and converts to code 0 or 1023, and the next frame follows as usual.
+
+Reset and start-up
+------------------
+
+The reset is synchronous to the falling edge, so ``enable`` still changes only while the clock is low and a reset cannot cut the comparator clock short. The clock must therefore run during reset, and the outputs are defined from the first falling edge with ``rst_n`` low.
+
+================ =================
+output           value in reset
+================ =================
+sample           0
+enable           0
+level_p, level_n 17'h15555
+data             0
+valid            0
+================ =================
+
+Reset places the step counter at step 7 of a frame with ``enable`` low. The two falling edges after release leave ``sample`` low so that the bootstrap capacitors charge, the third one starts tracking as at the end of a conversion, and the ninth sets ``enable`` half a cycle before comparison 0. No ``valid`` pulse comes from this first frame. A reset during a conversion returns to the same state and the same start-up.
+
+Co-simulation
+-------------
+
+The converter benches run the logic in ngspice through XSPICE's ``d_cosim`` model. ``make cosim`` builds ``build/cosim/albite_sar_cosim.so`` from ``rtl/albite_sar_cosim.sv`` and ``rtl/albite_sar.sv`` with ngspice's ``vlnggen`` script and Verilator, in about 10 s. The rule fails and leaves no library if Verilator fails or if the generated port layout differs from the one below.
+
+The wrapper exists because ``vlnggen`` orders the ports as Verilator does, by width class and not by declaration. ngspice's Verilator shim also tests output bits with a 32-bit mask and reads any port bit above 31 wrongly, so the 47 outputs are split into two ports of at most 32 bits. In the ``d_cosim`` instance each port's bits are listed from its most significant bit down, and ``out_high`` comes before ``out_low``, so the output list runs from bit 46 down to bit 0 of the vector below. Note that this is the reverse of the order that the port numbering suggests, and was checked in the smoke test through every level bit.
+
+====== =============== ========================================
+port   bits            signals
+====== =============== ========================================
+in     2, 1, 0         ``decision``, ``rst_n``, ``clk``
+out    46              ``valid``
+out    45 to 36        ``data[9:0]``
+out    35 to 19        ``level_n[16:0]``
+out    18 to 2         ``level_p[16:0]``
+out    1, 0            ``enable``, ``sample``
+====== =============== ========================================
+
+Here ``out[46:32]`` is the port ``out_high[14:0]`` and ``out[31:0]`` the port ``out_low[31:0]``. The instance and its bridges are written as follows, with the lists in full in ``tests/cases/sar_cosim_smoke.sp``.
+
+.. code-block:: spice
+
+   ainputs [clk rst_n q] [d_clk d_rst_n d_q] logic_input
+   .model logic_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+   alogic [d_q d_rst_n d_clk] [d_valid d_data9 ... d_data0 d_level_n16 ... d_level_n0
+   + d_level_p16 ... d_level_p0 d_enable d_sample] sar_logic
+   .model sar_logic d_cosim(simulation="build/cosim/albite_sar_cosim.so" delay=3n)
+
+   aoutputs [d_level_n16 ... d_level_p0 d_enable d_sample] [level_n16 ... level_p0 enable sample] logic_output
+   .model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+
+The ``delay`` parameter of ``d_cosim`` sets the time from an input event to the outputs that it changes (1 ns if left out). The routed logic must deliver ``level_p``, ``level_n`` and ``enable`` within 3 ns of the falling clock edge, so the benches set it to 3 ns. The input bridge adds its 10 ps and places the event at the first time step past the threshold, and the output bridge reaches vdd/2 half-way through its 200 ps ramp, so an output crosses vdd/2 between 3.11 ns and one time step later than the clock.
+
+The library path is taken relative to the folder in which ngspice runs. The logic's supply current is not simulated here.
+
+Verification
+------------
+
+``tests/test_sar_cosim.py`` runs the deck ``tests/cases/sar_cosim_smoke.sp`` in ngspice with the built library and no kit models. The deck presents the decisions of codes 718, 305 and 1023, one per comparison and 2 ns after each rising edge, and prints the three codes, the valid pulses and the delay from the clock to ``enable``. The test reads the digital events that the deck prints and checks the following.
+
+================================== =========================================================
+check                              requirement
+================================== =========================================================
+codes                              718, 305 and 1023, on three ``valid`` pulses
+output events                      every one exactly 3 ns after a falling clock edge
+frame                              ``sample``, ``enable`` and ``valid`` at the falling edges in the
+                                   frame table, counted from reset release
+level vectors                      the switching table after every falling edge
+reset state                        outputs as in the reset table until tracking starts
+clock to ``enable`` at vdd/2       3.11 ns to 3.17 ns
+================================== =========================================================
+
+The test fails when the library is missing or when ngspice reports an error or cannot load it. The self-checking logic bench, the reset test in Icarus and the place-and-route flow are separate.
