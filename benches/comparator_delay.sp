@@ -1,0 +1,59 @@
+albite comparator decision time at 1 mV, both signs
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 5
+
+* -1 mV, then +1 mV, then -1 mV, so q toggles on both measured decisions
+vinp sourcep 0 pwl(0 {vcm-0.0005} 33n {vcm-0.0005} 34n {vcm+0.0005} 64n {vcm+0.0005} 65n {vcm-0.0005})
+vinn sourcen 0 pwl(0 {vcm+0.0005} 33n {vcm+0.0005} 34n {vcm-0.0005} 64n {vcm-0.0005} 65n {vcm+0.0005})
+rinp sourcep inp 50
+rinn sourcen inn 50
+xloadp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xloadn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+
+vclock clocksource 0 pulse(0 {vdd} 15.625n 200p 200p 15.425n 31.25n)
+rclock clocksource clk 50
+venable enablesource 0 {vdd}
+renable enablesource enable 50
+cq q 0 5f
+
+xdut inp inn clk enable q vdd 0 albite_comparator
+
+.control
+set num_threads=1
+save v(clk) v(q) v(supply) v(xdut.fn) v(xdut.fp)
+tran 5p 95n
+
+meas tran supply_v find v(supply) at=1n
+let half = supply_v / 2
+
+* positive decision, fp loses
+meas tran rise_clock when v(clk)=$&half rise=2
+meas tran rise_q when v(q)=$&half rise=1 td=$&rise_clock
+meas tran fall_clock when v(clk)=$&half fall=2
+meas tran fp_min min v(xdut.fp) from=$&rise_clock to=$&fall_clock
+meas tran fp_end find v(xdut.fp) at=$&fall_clock
+
+* negative decision, fn loses
+meas tran rise_clock2 when v(clk)=$&half rise=3
+meas tran fall_q when v(q)=$&half fall=1 td=$&rise_clock2
+meas tran fall_clock2 when v(clk)=$&half fall=3
+meas tran fn_min min v(xdut.fn) from=$&rise_clock2 to=$&fall_clock2
+meas tran fn_end find v(xdut.fn) at=$&fall_clock2
+
+* a decision that lands after the clock falls belongs to no cycle
+if rise_q < fall_clock
+  let positive_ns = (rise_q - rise_clock) * 1e9
+  echo "decision_ns = $&positive_ns"
+end
+if fall_q < fall_clock2
+  let negative_ns = (fall_q - rise_clock2) * 1e9
+  echo "decision_ns = $&negative_ns"
+end
+let positive_recovery = fp_end - fp_min
+let negative_recovery = fn_end - fn_min
+echo "recovery_v = $&positive_recovery"
+echo "recovery_v = $&negative_recovery"
+.endc
+
+.end

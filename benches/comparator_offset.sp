@@ -1,0 +1,47 @@
+albite comparator offset from a differential staircase
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 5
+
+* 121 steps of 0.5 mV from -30 mV to +30 mV, each step a 1 ns ramp that ends 3.5 ns before its decision
+bstair stair 0 v = max(0, min(120, floor((time - 0.5n) / 10n) - 1 + min(10 * ((time - 0.5n) / 10n - floor((time - 0.5n) / 10n)), 1)))
+binp sourcep 0 v = {vcm} + (-0.030 + 0.0005 * v(stair)) / 2
+binn sourcen 0 v = {vcm} - (-0.030 + 0.0005 * v(stair)) / 2
+rinp sourcep inp 50
+rinn sourcen inn 50
+xloadp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xloadn inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+
+vclock clocksource 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
+rclock clocksource clk 50
+venable enablesource 0 {vdd}
+renable enablesource enable 50
+cq q 0 5f
+
+xdut inp inn clk enable q vdd 0 albite_comparator
+
+.control
+set num_threads=1
+save v(clk) v(q) v(supply) v(stair)
+tran 10p 1210n 0 100p
+
+meas tran supply_v find v(supply) at=1n
+let half = supply_v / 2
+
+* q must be low after the first step and stay high once it has flipped
+meas tran first_q find v(q) at=9.5n
+meas tran flip when v(q)=$&half rise=1 td=10n
+meas tran after_flip min v(q) from=$&flip to=1209n
+
+let step = floor((flip - 5n) / 10n)
+let offset_mv = -30 + 0.5 * (step - 0.5)
+if first_q < half
+  if after_flip > half
+    if step >= 1
+      echo "offset_mv = $&offset_mv"
+    end
+  end
+end
+.endc
+
+.end
