@@ -1,0 +1,219 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -40 0 0 {name=pvin lab=vin}
+C {devices/iopin.sym} 40 -80 0 0 {name=pvout lab=vout}
+C {devices/ipin.sym} 40 -120 0 0 {name=psample lab=sample}
+C {devices/iopin.sym} 40 -160 0 0 {name=pvdd lab=vdd}
+C {devices/iopin.sym} 40 -200 0 0 {name=pvss lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -100 0 0 {name=M1
+L=0.5
+W=6
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l2 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l3 sig_type=std_logic lab=sampleb}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {sampleb inverter pull-up, 5 V device because Miller overshoot takes sampleb past vdd, three times the pull-down for a sub-ns edge into M5} 240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -100 0 0 {name=M2
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -130 0 1 {name=l5 sig_type=std_logic lab=sampleb}
+C {devices/lab_pin.sym} 540 -100 0 0 {name=l6 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 580 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {sampleb inverter pull-down, 5 V device for the same overshoot, holds sampleb low against the kick from M5 as tracking starts} 500 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -100 0 0 {name=M3
+L=0.5
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -130 0 1 {name=l9 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 800 -100 0 0 {name=l10 sig_type=std_logic lab=sampleb}
+C {devices/lab_pin.sym} 840 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {grounds the bottom plate while off, 5 V device because its gate is sampleb} 760 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -100 0 0 {name=M4
+L=0.5
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -130 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 -100 0 0 {name=l14 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1100 -70 0 1 {name=l15 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1100 -100 0 1 {name=l16 sig_type=std_logic lab=top}
+T {charges the capacitor to vdd over the 10 hold cycles, 5 V device because gate-to-top reaches vdd + 1.5 V as the gate falls} 1020 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1340 -100 0 0 {name=M5
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 -130 0 1 {name=l17 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1320 -100 0 0 {name=l18 sig_type=std_logic lab=sampleb}
+C {devices/lab_pin.sym} 1360 -70 0 1 {name=l19 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1360 -100 0 1 {name=l20 sig_type=std_logic lab=top}
+T {connects the capacitor to the gate, top reaches vdd + 1.5 V over a grounded gate} 1280 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -320 0 0 {name=M6
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l21 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 280 -320 0 0 {name=l22 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 320 -290 0 1 {name=l23 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 320 -320 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {connects the bottom plate to vin, boosted gate exceeds 1.98 V to bulk} 240 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -320 0 0 {name=M7
+L=0.5
+W=14
+nf=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -350 0 1 {name=l25 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 540 -320 0 0 {name=l26 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 580 -290 0 1 {name=l27 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 580 -320 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {main switch, 1 kohm over 0.3 to 1.5 V at ss_cold, drain on vout for the smaller junction} 500 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -320 0 0 {name=M8
+L=0.5
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 -350 0 1 {name=l29 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 800 -320 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 -290 0 1 {name=l31 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 840 -320 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {gate pull-down cascode, keeps the boosted gate off M9 and pulls it down within 1 ns} 760 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 -320 0 0 {name=M9
+L=0.5
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -350 0 1 {name=l33 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 1060 -320 0 0 {name=l34 sig_type=std_logic lab=sampleb}
+C {devices/lab_pin.sym} 1100 -290 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1100 -320 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {gate pull-down, 5 V device because its gate is sampleb, strong enough that a full-scale input step cannot kick the gate on} 1020 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -350 0 1 {name=l37 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 1340 -290 0 1 {name=l38 sig_type=std_logic lab=bottom}
+T {bootstrap capacitor 0.5 pF, about 10 times the gate load so the overdrive stays near vdd} 1280 -270 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 -540 0 0 {name=C2
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 -570 0 1 {name=l39 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 300 -510 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {estimated wire load} 240 -490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 560 -540 0 0 {name=C3
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 560 -570 0 1 {name=l41 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 560 -510 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {estimated wire load} 500 -490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 820 -540 0 0 {name=C4
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 820 -570 0 1 {name=l43 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 820 -510 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {estimated wire load} 760 -490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1080 -540 0 0 {name=C5
+m=1
+value=3f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1080 -570 0 1 {name=l45 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1080 -510 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {estimated wire load} 1020 -490 0 0 0.2 0.2 {}
