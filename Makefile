@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+SHELL := bash
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := albite_comparator albite_bootstrap_switch albite_driver
+CELLS := albite_comparator albite_bootstrap_switch albite_driver albite_subarray_switch
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cdac cosim clean
+.PHONY: all netlists cdac cosim converter test signoff check clean
 
 all: netlists cdac cosim
 
@@ -41,6 +42,32 @@ build/cosim/albite_sar_cosim.so: $(COSIM_SOURCES)
 
 cdac:
 	$(PYTHON) spice/albite_cdac.py
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+converter: all
+	signoff sim signoff/albite.toml adc_dc --corner tt
+	@grep -E '^(input_mv|code) ' build/signoff/albite.sim.adc_dc/spec/adc_dc/tt/post.log
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Each configuration runs whole, and a verdict other than PASS or OPEN fails the check.
+signoff: all
+	@set -o pipefail; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config 2>&1 | tee $$log || status=1; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
+	exit $$status
+
+check: all
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ vclock clk_source 0 pulse(0 {vdd} {period/2 - 100p} 200p 200p {period/2 - 200p} 
 rclock clk_source clk 50
 
 * inputs through 50 ohm; each level is held from 50 ns after the previous sampling edge
-.param d1={-1.1 + offset} d2={-0.55 + offset} d3={offset} d4={0.55 + offset} d5={1.1 + offset}
+.param d1={-1.2 + offset} d2={-0.6 + offset} d3={offset} d4={0.6 + offset} d5={1.2 + offset}
 .param t1=456.25n t2=956.25n t3=1456.25n t4=1956.25n
 vinput_p vinp_source 0 pwl(0 {vcm + d1/2}
 + {t1} {vcm + d1/2} {t1 + 1n} {vcm + d2/2} {t2} {vcm + d2/2} {t2 + 1n} {vcm + d3/2}

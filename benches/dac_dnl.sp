@@ -11,9 +11,10 @@ rsupply vdd_source vdd 5
 rreference_p vrefp_source vrefp 5
 rreference_n vrefn_source vrefn 5
 
-* both inputs at the common mode through 50 ohm
-vinput_p vinp_source 0 {vcm}
-vinput_n vinn_source 0 {vcm}
+* a small differential input through 50 ohm, so that the sampling attenuation can be read
+.param sampled=0.3
+vinput_p vinp_source 0 {vcm + sampled/2}
+vinput_n vinn_source 0 {vcm - sampled/2}
 rinput_p vinp_source vinp 50
 rinput_n vinn_source vinn 50
 
@@ -110,10 +111,16 @@ xadc vinp vinn clk sample enable
 + q vrefp vrefn vdd 0 albite_adc
 
 .control
-save v(xadc.top_p) v(xadc.top_n) v(vrefp_source) v(vrefn_source)
+save v(xadc.top_p) v(xadc.top_n) v(vrefp_source) v(vrefn_source) v(vinp) v(vinn)
++ v(xadc.xswitch_p.gate) v(xadc.xsubarray.join) v(vdd_source)
 tran 0.05n 330n 0 0.2n
 let difference = v(xadc.top_p) - v(xadc.top_n)
 let span_nominal = 2 * (v(vrefp_source) - v(vrefn_source)) * 1022 / 1024
+
+* input as sampled, and the held top plates once the sub-arrays have joined them
+let input_difference = v(vinp) - v(vinn)
+meas tran input_sampled avg input_difference from=150n to=159n
+meas tran state_hold avg difference from=177n to=179n
 
 * each state read over the last 2 ns of its 30 ns
 meas tran state_msb avg difference from=207n to=209n
@@ -128,15 +135,28 @@ meas tran reference_span find span_nominal at=329n
 let step = (state_0 - state_1023) / 1022
 let msb_dnl_lsb = (state_511 - state_512) / step - 2
 let dac_gain = (state_0 - state_1023) / reference_span
-let input_range_v = dac_gain * reference_span * 1024 / 1022 / 2
+* The input that balances a state is its DAC step over the sampling attenuation. The sub-arrays
+* sample no input, so the attenuation is larger than Ct/(Ct + Cp) and the range is recovered.
+let input_attenuation = state_hold / input_sampled
+let input_range_v = (state_0 - state_1023) / input_attenuation * 1024 / 1022 / 2
 
 * settling of the MSB step, from the 50% point of the level edge to the last exit from a 1/4 LSB band
 let error = abs(difference - state_msb) / step
 meas tran settled when error=0.25 fall=last from=180n to=209n
 let settle_ns = (settled - 180.5n) * 1e9
 
+* The sub-arrays must join only once the sampling switch is off, or the input charges them too.
+* The switch is certainly off once its gate has fallen to its source, the sampled input.
+let gate_overdrive = v(xadc.xswitch_p.gate) - v(vinp)
+meas tran switch_off when gate_overdrive=0 fall=1 from=160n
+let logic_threshold = v(vdd_source)[0] / 2
+meas tran join_on when v(xadc.xsubarray.join)=$&logic_threshold rise=1 from=160n
+let join_margin_ns = (join_on - switch_off) * 1e9
+
 echo "msb_dnl_lsb = $&msb_dnl_lsb"
+echo "join_margin_ns = $&join_margin_ns"
 echo "dac_gain = $&dac_gain"
+echo "input_attenuation = $&input_attenuation"
 echo "input_range_v = $&input_range_v"
 echo "settle_ns = $&settle_ns"
 .endc

@@ -11,15 +11,20 @@
 xswitch_p vinp top_p sample vdd vss albite_bootstrap_switch
 xswitch_n vinn top_n sample vdd vss albite_bootstrap_switch
 
-* dac sides
-xdac_p top_p
+* dac sides, each with a sub-array that samples no input
+xdac_p top_p sub_p
 + level_p16 level_p15 level_p14 level_p13 level_p12 level_p11 level_p10 level_p9 level_p8
 + level_p7 level_p6 level_p5 level_p4 level_p3 level_p2 level_p1 level_p0
 + vrefp vrefn vdd vss albite_cdac
-xdac_n top_n
+xdac_n top_n sub_n
 + level_n16 level_n15 level_n14 level_n13 level_n12 level_n11 level_n10 level_n9 level_n8
 + level_n7 level_n6 level_n5 level_n4 level_n3 level_n2 level_n1 level_n0
 + vrefp vrefn vdd vss albite_cdac
+
+* The sub-arrays are shorted together while tracking and joined to the top plates once the
+* sampling switches are open, so the input is sampled on 496 units plus the parasitics while
+* all 512 units switch. This recovers the full scale that the top-plate parasitics take away.
+xsubarray top_p top_n sub_p sub_n sample vdd vss albite_subarray_switch
 
 xcomparator top_p top_n clk enable q vdd vss albite_comparator
 
