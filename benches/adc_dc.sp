@@ -90,9 +90,10 @@ let d0 = v(data0)
 let ivdd = i(vsupply)
 let ivrefp = i(vreference_p)
 let ivrefn = i(vreference_n)
+let top_difference = v(xadc.top_p) - v(xadc.top_n)
 set wr_singlescale
 set wr_vecnames
-wrdata adc_dc.txt vinp vinn sample valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ivdd ivrefp ivrefn
+wrdata adc_dc.txt vinp vinn sample valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ivdd ivrefp ivrefn top_difference
 .endc
 
 .end

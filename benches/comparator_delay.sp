@@ -41,19 +41,24 @@ meas tran fall_clock2 when v(clk)=$&half fall=3
 meas tran fn_min min v(xdut.fn) from=$&rise_clock2 to=$&fall_clock2
 meas tran fn_end find v(xdut.fn) at=$&fall_clock2
 
-* a decision that lands after the clock falls belongs to no cycle
-if rise_q < fall_clock
-  let positive_ns = (rise_q - rise_clock) * 1e9
-  echo "decision_ns = $&positive_ns"
-end
-if fall_q < fall_clock2
-  let negative_ns = (fall_q - rise_clock2) * 1e9
-  echo "decision_ns = $&negative_ns"
-end
+* Both signs are printed whatever they measure, so a decision that lands late still fails the row.
+let positive_ns = (rise_q - rise_clock) * 1e9
+let negative_ns = (fall_q - rise_clock2) * 1e9
+echo "decision_ns = $&positive_ns"
+echo "decision_ns = $&negative_ns"
 let positive_recovery = fp_end - fp_min
 let negative_recovery = fn_end - fn_min
 echo "recovery_v = $&positive_recovery"
 echo "recovery_v = $&negative_recovery"
+
+* waveforms for the datasheet's plot
+let fn = v(xdut.fn)
+let fp = v(xdut.fp)
+let clock = v(clk)
+let decision = v(q)
+set wr_singlescale
+set wr_vecnames
+wrdata comparator_delay.txt clock fn fp decision
 .endc
 
 .end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it. A run that does not exist yet is named as later work, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A model built from offset, noise and DNL alone steps in 2.344 mV. With top-plate parasitics at 4% of the array, inputs at -1.0993 V and +1.1007 V read 24 and 1000 on transistors and 42 and 981 in the model, and the MIM corner moves the ratio from 3.3% to 4.9%.
+     - The model bench simulates the DAC's step weights with their attenuation and the comparator's nominal offset at its own corner and takes both.
+     - Later: the adc_model bench and the model_agreement row at every corner. The dac_dnl bench already prints the gain and attenuation that the model will take.
+   * - R2
+     - medium
+     - A perfect converter reads up to 0.75 LSB against the endpoint line from the truncation of its five codes alone, so a 0.5 LSB INL bow fails the 1 LSB typical row.
+     - The row is kept, and the converter's own INL is held to 0.25 LSB. Each input carries a 0.7 mV offset so that no residue is exactly zero.
+     - adc_dc_typical and adc_dc. The INL and DNL records come later from the model.
+   * - R3
+     - medium
+     - ``.noise`` referred to the source behind 50 ohm and the 5.12 pF load puts a pole at 622 MHz inside the 1.25 GHz noise band, so a true 330 uV reads 505 uV.
+     - The output density is divided by the gain from v(inp) - v(inn) itself and integrated over 1/(2 t_int).
+     - comparator_noise at every corner, and ``tests/test_comparator_noise.py`` with a known white density behind a gain pole.
+   * - R4
+     - medium
+     - At 1.98 V the boosted gate reaches about 3.07 V over the drain on a full-scale step and up to 3.4 V on a first track from 0 V, and the gate pull-down's cascode sees about 2.2 V.
+     - Every device that can exceed 1.98 V between two terminals in any phase is a g5v0d10v5 device. The overstress run also showed Miller overshoot of a few millivolts on the switch's internal inverter at 1.98 V, so that inverter and the two devices it drives are 5 V devices too.
+     - ``tests/test_bootstrap_overstress.py`` at ff_hot, which fails if a 1.8 V device exceeds 1.98 V or a 5 V device exceeds 5.5 V between any two terminals.
+   * - R5
+     - medium
+     - At ss_cold and 1.62 V with standard-threshold devices the switches under the input pair pinch off before the control pMOS conduct, so the control pair never acts.
+     - Control pMOS are pfet_01v8_lvt and the switches nfet_01v8_lvt.
+     - comparator_delay at every corner prints recovery_v, how far the losing node returns toward vdd before the clock falls.
+   * - R6
+     - medium
+     - Inputs between 1.155 V and 1.2 V read as end codes, because the DAC reaches only Ct/(Ct + Cp) of the span that the input sampled on the whole top plate.
+     - The plan held the parasitics to 3% and listed the shortfall. The design now takes the fix of S1, which recovers the band.
+     - input_range row (at least 1.2 V) from dac_dnl at every corner, and adc_dc across plus and minus 1.2 V.
+   * - R7
+     - medium
+     - An 8/0.3 um input pair and 0.42/0.15 um control pMOS give 3.8 mV and 6.1 mV of offset, 7.2 mV in all against the 8 mV row.
+     - Input pair 12/0.5 um (6 um²) and control pMOS 4/0.5 um (2 um²), for a budget of 2.5, 2.5 and 1 mV.
+     - comparator_offset_sigma, 30 fixed-seed samples.
+   * - R8
+     - medium
+     - About 51 registers at 32 MHz draw about 42 uA, more than any analog block and absent from the transistor figure, and would keep drawing it in the lower-power mode.
+     - A logic line in the current budget, the flow's power report in the datasheet, and a gated logic clock for the lower-power speed.
+     - Later: the flow's power report. The logic has 51 registers after synthesis.
+   * - R9
+     - medium
+     - adc_dc and adc_model each run the whole converter at three corners, and a planted fault on a converter row would add three more runs.
+     - Each converter transient stays within 10 CPU minutes, faults aim at short benches, and the offset staircase has 121 decisions.
+     - The adc_dc run time in the signoff log (about 2.5 CPU minutes at tt).
+   * - R10
+     - low
+     - With 50 fF on fn and fp the integration noise at ff_hot is 320 to 370 uV, above the 300 uV that the SNDR budget assumed.
+     - The SNDR budget carries 350 uV. The comparator reaches it with a 2/0.3 um tail, which slows the integration, and 27 fF on fn and fp. The 60 fF of the plan would have raised the energy at tt past its 0.7 pJ target for noise that was already met.
+     - comparator_noise at ff_hot, and later the model_sndr row.
+   * - R11
+     - low
+     - vrefp delivers about the charge that vrefn takes back, so a signed sum of source currents reads the references as zero and hides a static path between them.
+     - supply_current_ua adds the magnitude of each source's mean current.
+     - supply_current row, and ``tests/test_adc_dc.py`` with a known 10 uA path from vrefp to vrefn.
+   * - S1
+     - high
+     - With Cp at 3% of Ct the converter saturates at plus or minus 1.165 V, so inputs at plus and minus 1.2 V give end codes and 0.6 V reads about 8 LSB off the endpoint line. The linearity bench at plus and minus 1.1 V missed it.
+     - Weights 3 to 1, the LSB unit and the dummy (16 units a side) sit on a separate sub-array top plate. It is shorted between sides while tracking and joined to the main top plate once the sampling switches are open, so the input is sampled on 496 units plus Cp while all 512 switch. A non-overlapping generator in albite_subarray_switch orders the two.
+     - input_range and subarray_join_order rows from dac_dnl at every corner, and adc_dc across plus and minus 1.2 V.
+   * - S2
+     - medium
+     - Nothing bounds when the routed logic sets the DAC. A path of 5.5 ns at the slow corner leaves the DAC about 10 ns, where its error passes 1/2 LSB, and the co-simulated logic in adc_dc had no delay at all.
+     - The co-simulated outputs arrive 3 ns after each falling edge in adc_dc, and the DAC must settle within 12 ns. The flow will constrain level_p, level_n and enable to arrive within 3 ns of the falling edge, clock tree included.
+     - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. Later: the flow's output constraint, listed in ``signoff/pending``.
