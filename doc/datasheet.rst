@@ -3,7 +3,7 @@ albite datasheet
 
 albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130. It converts a plus or minus 1.2 V differential input about a 0.9 V common mode against references of 0.3 V and 1.5 V, from a 32 MHz clock with 16 cycles a conversion. The analog top (``albite_adc``) holds the two bootstrapped sampling switches, the two capacitive DACs with their drivers, the sub-array switch and the comparator. The SAR logic (``albite_sar``) is synthesisable SystemVerilog and is described in the logic reference.
 
-Every figure in this datasheet comes from the schematic, with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No block is drawn or extracted yet. Each figure names the bench that printed it. The benches were run one at a time with ``signoff sim signoff/albite.toml BENCH --corner CORNER``, and the corners are the specification's.
+Every figure in this datasheet comes from the schematic, with junction areas and estimated wire loads, simulated in ngspice with the kit's models. No block is drawn or extracted yet. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners. The mismatch figures come from 30 fixed-seed samples at tt.
 
 Operating conditions
 --------------------

@@ -19,7 +19,7 @@ Each DAC keeps weights 3 to 1, its LSB unit and its dummy on a sub-array whose t
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, simulated in ngspice with the kit's models. None is extracted yet, because the comparator has no layout. Each was printed by `signoff sim signoff/albite.toml BENCH --corner CORNER` for the bench and corners named. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, simulated in ngspice with the kit's models. None is extracted yet, because the comparator has no layout. Each was printed by the bench named, in the run of `signoff run signoff/albite.toml` that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
 
 | figure | specification | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert t
 
 ## Requirements
 
-The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, xschem, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
+The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, xschem, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib.
 
 ## Use
 
