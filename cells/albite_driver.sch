@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l3 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {minimum size, drives two small gates} 240 -50 0 0 0.2 0.2 {}
+T {sharp edge into the output stage, which keeps the shoot-through between vrefp and vrefn short} 240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 0 {name=M2
 L=0.15
 W=2
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 580 -130 0 1 {name=l5 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 580 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {minimum size, drives two small gates} 500 -50 0 0 0.2 0.2 {}
+T {sharp edge into the output stage, which keeps the shoot-through between vrefp and vrefn short} 500 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -100 0 0 {name=M3
 L=0.15
 W=0.84

@@ -657,7 +657,7 @@ C {devices/lab_pin.sym} 1100 -1430 0 1 {name=l133 sig_type=std_logic lab=sub_p}
 C {devices/lab_pin.sym} 1060 -1400 0 0 {name=l134 sig_type=std_logic lab=join_b}
 C {devices/lab_pin.sym} 1100 -1370 0 1 {name=l135 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 1100 -1400 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {join gate pMOS, low threshold at minimum lvt length, settles the sub-array in under 2 ns} 1020 -1350 0 0 0.2 0.2 {}
+T {join gate pMOS, low threshold at minimum lvt length, conducts where the nMOS is weak near 1.5 V} 1020 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -1400 0 0 {name=M35
 L=0.15
 W=2
@@ -695,7 +695,7 @@ C {devices/lab_pin.sym} 1620 -1430 0 1 {name=l141 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 1580 -1400 0 0 {name=l142 sig_type=std_logic lab=join_b}
 C {devices/lab_pin.sym} 1620 -1370 0 1 {name=l143 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 1620 -1400 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {join gate pMOS, low threshold at minimum lvt length, settles the sub-array in under 2 ns} 1540 -1350 0 0 0.2 0.2 {}
+T {join gate pMOS, low threshold at minimum lvt length, conducts where the nMOS is weak near 1.5 V} 1540 -1350 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 -1660 0 0 {name=C1
 m=1
 value=4f
