@@ -77,3 +77,6 @@ Converter
 
 Full scale lost to the top-plate parasitics
    With the input sampled on the whole top plate the DAC reaches only Ct/(Ct + Cp) of the span that the input took, about plus or minus 1.188 V at tt, so inputs at plus and minus 1.2 V would read as end codes. Weights 3 to 1, the LSB unit and the dummy now sit on a sub-array that samples no input and is joined to the top plate after sampling, which gives plus or minus 1.226 V at tt.
+
+Join measured against a parameter
+   The first join measurement in dac_dnl compared the join gate with ``{vdd/2}`` inside the control block, where parameters are not substituted, so the measure found nothing and the run gave no figure. The threshold is now half of the supply vector taken from the run.

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -17,6 +18,33 @@ WORK = ROOT / "build" / "tests"
 RAW = WORK / "bootstrap_overstress.raw"
 TRANSISTORS = 9
 
+MODEL_FILES = [
+    "continuous/parameters_fet_ff.spice",
+    "continuous/parameters_res_low.spice",
+    "continuous/parameters_cap_low.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/ff.spice",
+    "corners/ff/specialized_cells.spice",
+    "rescap/res_low__cap_low.spice",
+    "rescap/res_low__cap_low__lin.spice",
+]
+
+
+def write_models(folder):
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    missing = [name for name in MODEL_FILES if not (combined / name).is_file()]
+    if missing:
+        pytest.fail(f"kit model files missing under {combined}: {', '.join(missing)}")
+    lines = [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {combined / name}" for name in MODEL_FILES]
+    (folder / "ff_models.spice").write_text("\n".join(lines) + "\n")
+
 
 def test_no_low_voltage_device_overstressed():
     if not NETLIST.exists():
@@ -27,6 +55,7 @@ def test_no_low_voltage_device_overstressed():
     # the deck reaches the cell as ../cells, and ngspice leaves its model warnings in the working folder
     WORK.mkdir(parents=True, exist_ok=True)
     RAW.unlink(missing_ok=True)
+    write_models(WORK)
     run = subprocess.run(["ngspice", "-b", str(DECK)], cwd=WORK, capture_output=True, text=True, timeout=300)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log[-2000:]
