@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := albite_comparator albite_bootstrap_switch albite_driver albite_subarray_switch
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cdac cosim converter test signoff check clean
+.PHONY: all netlists cdac cosim layout converter crossings test signoff check clean
 
-all: netlists cdac cosim
+all: netlists cdac cosim layout
 
 netlists: $(NETLISTS)
 
@@ -40,14 +40,33 @@ build/cosim/albite_sar_cosim.so: $(COSIM_SOURCES)
 		= 'VL_DATA(8,in,2,0) VL_DATA(16,out_high,14,0) VL_DATA(,out_low,31,0) '
 	mv $(COSIM_WORK)/.so $@
 
-cdac:
-	$(PYTHON) spice/albite_cdac.py
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/albite_comparator.gds
+
+build/layout/albite_comparator.gds: layout/albite_comparator.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
+
+cdac: spice/albite_cdac.spice
+
+spice/albite_cdac.spice: spice/albite_cdac.py
+	$(PYTHON) $<
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# configurations that must be signed off whole, with nothing pending
+SIGNED_CONFIGS := signoff/albite_comparator.toml
 
 converter: all
 	signoff sim signoff/albite.toml adc_dc --corner tt
 	@grep -E '^(input_mv|code) ' build/signoff/albite.sim.adc_dc/spec/adc_dc/tt/post.log
+
+# not part of CI: about an hour on three cores
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -58,7 +77,9 @@ signoff: all
 	for config in $(SIGNOFF_CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
 		signoff run $$config 2>&1 | tee $$log || status=1; \
-		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
+		verdicts='PASS|OPEN'; \
+		case " $(SIGNED_CONFIGS) " in *" $$config "*) verdicts=PASS;; esac; \
+		tail -n 1 $$log | grep -Eq "^SIGNOFF ($$verdicts) " || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status

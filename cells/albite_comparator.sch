@@ -53,42 +53,42 @@ C {lab_pin.sym} 580 450 0 1 {name=p26 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 620 480 0 0 {name=p27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 450 0 0 {name=p28 sig_type=std_logic lab=vss}
 T {long and narrow so fn and fp integrate for about 0.6 ns, which sets the noise} 690 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=p29 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 580 300 0 1 {name=p30 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 330 0 0 {name=p31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 300 0 0 {name=p32 sig_type=std_logic lab=vss}
-T {lvt so it stays on until the control pair engages} 690 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt so it stays on until the control pair engages, two fingers interdigitated ABBA} 690 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M9 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p33 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 980 300 0 1 {name=p34 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 330 0 0 {name=p35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 300 0 0 {name=p36 sig_type=std_logic lab=vss}
-T {lvt so it stays on until the control pair engages} 1090 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M10 W=12 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt so it stays on until the control pair engages, two fingers interdigitated ABBA} 1090 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M10 W=12 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=p37 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 150 0 1 {name=p38 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 180 0 0 {name=p39 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 620 150 0 0 {name=p40 sig_type=std_logic lab=vss}
-T {area 6 um2 for 2.5 mV of offset} 690 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M11 W=12 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {area 6 um2 for 2.5 mV of offset, four fingers in a cross-quad} 690 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=M11 W=12 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=p41 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 980 150 0 1 {name=p42 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1020 180 0 0 {name=p43 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 1020 150 0 0 {name=p44 sig_type=std_logic lab=vss}
-T {area 6 um2 for 2.5 mV of offset} 1090 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M12 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {area 6 um2 for 2.5 mV of offset, four fingers in a cross-quad} 1090 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M12 W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -120 0 0 {name=p45 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 -150 0 1 {name=p46 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 -180 0 0 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -150 0 0 {name=p48 sig_type=std_logic lab=vdd}
-T {area 2 um2 for 2.5 mV of referred offset} 690 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=M13 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {area 2 um2 for 2.5 mV of referred offset, two fingers interdigitated ABBA} 690 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=M13 W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -120 0 0 {name=p49 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 980 -150 0 1 {name=p50 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 -180 0 0 {name=p51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -150 0 0 {name=p52 sig_type=std_logic lab=vdd}
-T {area 2 um2 for 2.5 mV of referred offset} 1090 -180 0 0 0.2 0.2 {}
+T {area 2 um2 for 2.5 mV of referred offset, two fingers interdigitated ABBA} 1090 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=p53 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 -300 0 1 {name=p54 sig_type=std_logic lab=clkg}
@@ -101,26 +101,6 @@ C {lab_pin.sym} 980 -300 0 1 {name=p58 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 1020 -330 0 0 {name=p59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -300 0 0 {name=p60 sig_type=std_logic lab=vdd}
 T {precharges fp within the reset half} 1090 -330 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -150 0 0 {name=C1 m=1 value=2f}
-C {lab_pin.sym} 1400 -180 0 0 {name=p61 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1400 -120 0 0 {name=p62 sig_type=std_logic lab=vss}
-T {estimated wire load} 1430 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1400 0 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} 1400 -30 0 0 {name=p63 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1400 30 0 0 {name=p64 sig_type=std_logic lab=vss}
-T {estimated wire load} 1430 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1400 150 0 0 {name=C3 m=1 value=1f}
-C {lab_pin.sym} 1400 120 0 0 {name=p65 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1400 180 0 0 {name=p66 sig_type=std_logic lab=vss}
-T {estimated wire load} 1430 140 0 0 0.2 0.2 {}
-C {capa.sym} 1400 300 0 0 {name=C4 m=1 value=4f}
-C {lab_pin.sym} 1400 270 0 0 {name=p67 sig_type=std_logic lab=clkg}
-C {lab_pin.sym} 1400 330 0 0 {name=p68 sig_type=std_logic lab=vss}
-T {estimated wire load} 1430 290 0 0 0.2 0.2 {}
-C {capa.sym} 1400 450 0 0 {name=C5 m=1 value=3f}
-C {lab_pin.sym} 1400 420 0 0 {name=p69 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1400 480 0 0 {name=p70 sig_type=std_logic lab=vss}
-T {estimated wire load} 1430 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=p71 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1780 -300 0 1 {name=p72 sig_type=std_logic lab=clkb}
@@ -163,14 +143,6 @@ C {lab_pin.sym} 2180 150 0 1 {name=p96 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2220 180 0 0 {name=p97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 150 0 0 {name=p98 sig_type=std_logic lab=vss}
 T {holds outn low until fp has fallen} 2290 120 0 0 0.2 0.2 {}
-C {capa.sym} 2600 -150 0 0 {name=C6 m=1 value=1f}
-C {lab_pin.sym} 2600 -180 0 0 {name=p99 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2600 -120 0 0 {name=p100 sig_type=std_logic lab=vss}
-T {estimated wire load} 2630 -160 0 0 0.2 0.2 {}
-C {capa.sym} 2600 0 0 0 {name=C7 m=1 value=1f}
-C {lab_pin.sym} 2600 -30 0 0 {name=p101 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2600 30 0 0 {name=p102 sig_type=std_logic lab=vss}
-T {estimated wire load} 2630 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -270 0 0 {name=p103 sig_type=std_logic lab=qset}
 C {lab_pin.sym} 2980 -300 0 1 {name=p104 sig_type=std_logic lab=outn}

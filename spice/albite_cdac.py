@@ -3,15 +3,17 @@ from pathlib import Path
 UNIT = "sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 MF=1"
 UNITS_PER_DRIVER = 8
 
-# Weights 3 to 1, the LSB unit and the dummy sit on the sub-array, whose top plate
-# is kept off the input while sampling and joined to the main top plate after it.
-SUB_ARRAY_WEIGHT = 3
+# Weight 3, the LSB unit and the dummy (10 units) sit on the sub-array, whose top plate
+# is kept off the input while sampling and joined to the main top plate after it. Ten units
+# off the sampling node hold the input range between 1.205 V and 1.220 V at every corner,
+# which leaves room beyond 1.2 V for the comparator's offset.
+SUB_ARRAY_WEIGHTS = (3,)
 
 
 def halves():
     for k in range(8, 0, -1):
         size = 2 ** (k - 1)
-        plate = "sub" if k <= SUB_ARRAY_WEIGHT else "top"
+        plate = "sub" if k in SUB_ARRAY_WEIGHTS else "top"
         yield f"weight {k} upper half", 2 * k, size, plate
         yield f"weight {k} lower half", 2 * k - 1, size, plate
     yield "lsb unit", 0, 1, "sub"

@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
-from model import overstress  # noqa: E402
+import overstress  # noqa: E402
 
 CELL = "albite_bootstrap_switch"
 DECK = ROOT / "tests" / "cases" / "bootstrap_overstress.sp"

@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import overstress  # noqa: E402
+import overstress  # noqa: E402
 
 NETLIST = """\
 .subckt cell a b en vdd vss

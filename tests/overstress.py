@@ -3,6 +3,11 @@ import re
 from dataclasses import dataclass
 
 TERMINALS = ("d", "g", "s", "b")
+JUNCTIONS = ("d", "s")
+
+# Largest forward bias allowed on a source or drain junction. Above it the junction injects
+# carriers into the substrate beside the DAC.
+FORWARD_LIMIT = 0.3
 
 # largest voltage allowed between any two terminals, taken as the gate-oxide rating
 RATINGS = [
@@ -18,6 +23,25 @@ def rating(model):
     return None
 
 
+def polarity(model):
+    kind = re.match(r"^sky130_fd_pr__([np])fet_", model, re.IGNORECASE)
+    if kind is None:
+        raise ValueError(f"{model} is neither an nMOS nor a pMOS transistor")
+    return kind.group(1).lower()
+
+
+@dataclass
+class Device:
+    name: str
+    terminals: dict
+    model: str
+    limit: float
+
+    @property
+    def polarity(self):
+        return polarity(self.model)
+
+
 @dataclass
 class Stress:
     device: str
@@ -25,6 +49,19 @@ class Stress:
     volts: float
     time: float
     limit: float
+
+    @property
+    def margin(self):
+        return self.limit - self.volts
+
+
+@dataclass
+class ForwardBias:
+    device: str
+    terminal: str
+    volts: float
+    time: float
+    limit: float = FORWARD_LIMIT
 
     @property
     def margin(self):
@@ -62,7 +99,8 @@ def subcircuit(text, name):
                 limit = rating(nets[4])
                 if limit is None:
                     raise ValueError(f"{words[0]}: no voltage rating for {nets[4]}")
-                devices.append((words[0].lower(), dict(zip(TERMINALS, (n.lower() for n in nets[:4]))), limit))
+                terminals = dict(zip(TERMINALS, (n.lower() for n in nets[:4])))
+                devices.append(Device(words[0].lower(), terminals, nets[4].lower(), limit))
     if ports is None:
         raise ValueError(f"no .subckt {name} in the netlist")
     return ports, devices
@@ -109,7 +147,7 @@ def read_raw(text):
     return {name: table[k::count] for k, name in enumerate(names)}
 
 
-def worst_stress(netlist, deck, cell, waveforms):
+def instance_traces(netlist, deck, cell, waveforms):
     ports, devices = subcircuit(netlist, cell)
     prefix, nets = instance_nets(deck, cell)
     if len(nets) != len(ports):
@@ -127,13 +165,36 @@ def worst_stress(netlist, deck, cell, waveforms):
             raise KeyError(f"no waveform for {node}")
         return waveforms[node]
 
+    return prefix, devices, time, trace
+
+
+def worst_stress(netlist, deck, cell, waveforms):
+    prefix, devices, time, trace = instance_traces(netlist, deck, cell, waveforms)
     found = []
-    for device, terminals, limit in devices:
+    for device in devices:
         worst = None
         for a, b in itertools.combinations(TERMINALS, 2):
-            for t, va, vb in zip(time, trace(terminals[a]), trace(terminals[b])):
+            for t, va, vb in zip(time, trace(device.terminals[a]), trace(device.terminals[b])):
                 volts = abs(va - vb)
                 if worst is None or volts > worst.volts:
-                    worst = Stress(f"{prefix}.{device}", (a, b), volts, t, limit)
+                    worst = Stress(f"{prefix}.{device.name}", (a, b), volts, t, device.limit)
         found.append(worst)
     return sorted(found, key=lambda s: s.margin)
+
+
+def worst_forward_bias(netlist, deck, cell, waveforms):
+    """largest forward bias of each transistor's source and drain junctions, worst first"""
+    prefix, devices, time, trace = instance_traces(netlist, deck, cell, waveforms)
+    found = []
+    for device in devices:
+        # an nMOS junction conducts when its terminal falls below the body, a pMOS one when it rises above the well
+        sign = 1 if device.polarity == "p" else -1
+        body = trace(device.terminals["b"])
+        worst = None
+        for terminal in JUNCTIONS:
+            for t, vt, vb in zip(time, trace(device.terminals[terminal]), body):
+                volts = sign * (vt - vb)
+                if worst is None or volts > worst.volts:
+                    worst = ForwardBias(f"{prefix}.{device.name}", terminal, volts, t)
+        found.append(worst)
+    return sorted(found, key=lambda f: f.margin)
