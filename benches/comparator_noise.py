@@ -2,6 +2,11 @@ import math
 import os
 import sys
 
+# The balance is taken only if fn and fp were less than 5 mV apart when it was read, and the common
+# mode has moved less than 5 mV from it by the time it is checked. A decided pair is hundreds of
+# millivolts apart.
+SETTLED_V = 5e-3
+
 
 def read_columns(path):
     rows = []
@@ -21,14 +26,41 @@ def read_columns(path):
     return rows
 
 
-def read_integration_time(path):
+def read_values(path):
+    values = {}
     with open(path) as handle:
-        fields = handle.read().split()
-    if len(fields) != 1:
-        raise ValueError(f"{path}: expected one integration time")
-    seconds = float(fields[0])
-    if not (math.isfinite(seconds) and seconds > 0):
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            name = name.strip()
+            if not equals or not name:
+                raise ValueError(f"{path}:{number}: expected name = value")
+            if name in values:
+                raise ValueError(f"{path}:{number}: {name} given twice")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {value.strip()!r} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise ValueError(f"{path}:{number}: {name} is not finite")
+    return values
+
+
+def read_integration_time(path):
+    """integration time in seconds, once the balance that it was taken from has held"""
+    values = read_values(path)
+    missing = [name for name in ("t_int", "stall_v", "stall_later_v", "apart_v") if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    seconds = values["t_int"]
+    if not seconds > 0:
         raise ValueError(f"{path}: integration time must be positive")
+    drift = abs(values["stall_later_v"] - values["stall_v"])
+    if drift > SETTLED_V:
+        raise ValueError(f"{path}: the common mode moved {drift * 1e3:.1f} mV after the balance, so it had not stalled")
+    if abs(values["apart_v"]) > SETTLED_V:
+        raise ValueError(f"{path}: fn and fp were {values['apart_v'] * 1e3:.1f} mV apart, so the pair had decided")
     return seconds
 
 

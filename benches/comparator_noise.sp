@@ -32,25 +32,42 @@ lholdp holdlevel xdut.fp 1k
 .control
 set num_threads=1
 
-* With equal inputs fn and fp fall together from vdd and stall where the control pair takes over.
-* The fall is taken as linear, so t_int is twice the time to the midpoint, and the midpoint is the
-* operating point of the noise analysis.
+* With equal inputs fn and fp fall together from vdd, may undershoot, and rest at the balance where
+* the control pair takes over, and only later part by regenerating their own noise. The fall ends
+* where its slope has eased to 10 mV/ns, and the balance is read half the fall's duration later,
+* once an undershoot has recovered. The fall is taken as linear, so t_int is twice the time to the
+* midpoint, and the midpoint is the operating point of the noise analysis.
 save v(supply) v(xdut.clkg) v(xdut.fn) v(xdut.fp)
 tran 2p 12n
 meas tran supply_v find v(supply) at=1n
 let half = supply_v / 2
 let common = (v(xdut.fn) + v(xdut.fp)) / 2
+let apart = abs(v(xdut.fn) - v(xdut.fp))
+let slope = deriv(common)
 meas tran edge when v(xdut.clkg)=$&half rise=1
-meas tran stall_early find common at=10n
-meas tran stall find common at=11.5n
+
+* The clock edge first kicks fn and fp upward, so the search for the end of the fall starts once
+* the common mode has fallen a tenth of the supply.
+let falling_v = 0.9 * supply_v
+meas tran falling when common=$&falling_v fall=1 from=$&edge
+meas tran fall_end when slope=-1e7 rise=1 from=$&falling
+let balance_time = fall_end + (fall_end - edge) / 2
+meas tran stall find common at=$&balance_time
+meas tran stall_apart find apart at=$&balance_time
 let hold_v = (supply_v + stall) / 2
 meas tran midpoint when common=$&hold_v fall=1
 let t_int = 2 * (midpoint - edge)
 let integration_ns = t_int * 1e9
 echo "integration_ns = $&integration_ns"
-if abs(stall - stall_early) < 0.01
-  echo "$&t_int" > noise_integration.txt
-end
+
+* comparator_noise.py accepts the balance only if fn and fp were still together when it was read,
+* and the common mode still holds it a whole fall's duration after the fall ended
+let later = fall_end + (fall_end - edge)
+meas tran stall_later find common at=$&later
+echo "t_int = $&t_int" > noise_integration.txt
+echo "stall_v = $&stall" >> noise_integration.txt
+echo "stall_later_v = $&stall_later" >> noise_integration.txt
+echo "apart_v = $&stall_apart" >> noise_integration.txt
 delete all
 
 * noise and gain with the clock high and fn, fp held at the mid-integration level

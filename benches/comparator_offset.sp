@@ -28,18 +28,32 @@ tran 10p 1210n 0 100p
 meas tran supply_v find v(supply) at=1n
 let half = supply_v / 2
 
-* q must be low after the first step and stay high once it has flipped
-meas tran first_q find v(q) at=9.5n
-meas tran flip when v(q)=$&half rise=1 td=10n
-meas tran after_flip min v(q) from=$&flip to=1209n
-
-let step = floor((flip - 5n) / 10n)
-let offset_mv = -30 + 0.5 * (step - 0.5)
-if first_q < half
-  if after_flip > half
-    if step >= 1
-      echo "offset_mv = $&offset_mv"
+* Read q just before each falling edge, where the logic reads it, so that a glitch of q inside
+* an evaluation that resolves before the edge is not taken for the decision.
+let step = 0
+let flip_step = -1
+let reversals = 0
+while step < 121
+  let read_time = 9.9n + 10n * step
+  meas tran decision find v(q) at=$&read_time
+  if decision > half
+    if flip_step < 0
+      let flip_step = step
     end
+  else
+    if flip_step >= 0
+      let reversals = reversals + 1
+    end
+  end
+  let step = step + 1
+end
+
+* q must be low at the first step, flip once and stay high
+echo "reversals = $&reversals"
+let offset_mv = -30 + 0.5 * (flip_step - 0.5)
+if flip_step >= 1
+  if reversals = 0
+    echo "offset_mv = $&offset_mv"
   end
 end
 .endc

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 580 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {sampleb inverter pull-down, 5 V device for the same overshoot, holds sampleb low against the kick from M5 as tracking starts} 500 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -100 0 0 {name=M3
 L=0.5
-W=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -63,10 +63,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 -130 0 1 {name=l9 sig_type=std_logic lab=bottom}
-C {devices/lab_pin.sym} 800 -100 0 0 {name=l10 sig_type=std_logic lab=sampleb}
+C {devices/lab_pin.sym} 800 -100 0 0 {name=l10 sig_type=std_logic lab=grounding}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {grounds the bottom plate while off, 5 V device because its gate is sampleb} 760 -50 0 0 0.2 0.2 {}
+T {grounds the bottom plate until the gate has turned M6 on, so the plate never floats below ground as the capacitor charges the gate} 760 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -100 0 0 {name=M4
 L=0.5
 W=2
@@ -105,6 +105,44 @@ C {devices/lab_pin.sym} 1320 -100 0 0 {name=l18 sig_type=std_logic lab=sampleb}
 C {devices/lab_pin.sym} 1360 -70 0 1 {name=l19 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1360 -100 0 1 {name=l20 sig_type=std_logic lab=top}
 T {connects the capacitor to the gate, top reaches vdd + 1.5 V over a grounded gate} 1280 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -100 0 0 {name=M10
+L=0.5
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l48 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l49 sig_type=std_logic lab=grounding}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l50 sig_type=std_logic lab=vdd}
+T {grounding inverter pull-up, 5 V device because its input is the boosted gate} 1540 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1860 -100 0 0 {name=M11
+L=0.5
+W=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -130 0 1 {name=l51 sig_type=std_logic lab=grounding}
+C {devices/lab_pin.sym} 1840 -100 0 0 {name=l52 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1880 -70 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 -100 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {grounding inverter pull-down, releases the bottom plate only once the gate has risen past its threshold} 1800 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -320 0 0 {name=M6
 L=0.5
 W=4
@@ -181,10 +219,10 @@ C {devices/lab_pin.sym} 1060 -320 0 0 {name=l34 sig_type=std_logic lab=sampleb}
 C {devices/lab_pin.sym} 1100 -290 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -320 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {gate pull-down, 5 V device because its gate is sampleb, strong enough that a full-scale input step cannot kick the gate on} 1020 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -350 0 1 {name=l37 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1340 -290 0 1 {name=l38 sig_type=std_logic lab=bottom}
-T {bootstrap capacitor 0.5 pF, about 10 times the gate load so the overdrive stays near vdd} 1280 -270 0 0 0.2 0.2 {}
+T {bootstrap capacitor 0.58 pF, about 12 times the gate load so the overdrive stays near vdd} 1280 -270 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 -540 0 0 {name=C2
 m=1
 value=3f

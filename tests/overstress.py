@@ -182,9 +182,11 @@ def worst_stress(netlist, deck, cell, waveforms):
     return sorted(found, key=lambda s: s.margin)
 
 
-def worst_forward_bias(netlist, deck, cell, waveforms):
-    """largest forward bias of each transistor's source and drain junctions, worst first"""
+def worst_forward_bias(netlist, deck, cell, waveforms, start=0.0):
+    """largest forward bias of each transistor's source and drain junctions from start on, worst first"""
     prefix, devices, time, trace = instance_traces(netlist, deck, cell, waveforms)
+    if not time or time[-1] < start:
+        raise ValueError(f"the waveforms end before {start:g} s")
     found = []
     for device in devices:
         # an nMOS junction conducts when its terminal falls below the body, a pMOS one when it rises above the well
@@ -193,6 +195,8 @@ def worst_forward_bias(netlist, deck, cell, waveforms):
         worst = None
         for terminal in JUNCTIONS:
             for t, vt, vb in zip(time, trace(device.terminals[terminal]), body):
+                if t < start:
+                    continue
                 volts = sign * (vt - vb)
                 if worst is None or volts > worst.volts:
                     worst = ForwardBias(f"{prefix}.{device.name}", terminal, volts, t)

@@ -16,7 +16,7 @@ DECK = ROOT / "tests" / "cases" / "bootstrap_overstress.sp"
 NETLIST = ROOT / "build" / "cells" / f"{CELL}.spice"
 WORK = ROOT / "build" / "tests"
 RAW = WORK / "bootstrap_overstress.raw"
-TRANSISTORS = 9
+TRANSISTORS = 11
 
 MODEL_FILES = [
     "continuous/parameters_fet_ff.spice",
@@ -46,7 +46,8 @@ def write_models(folder):
     (folder / "ff_models.spice").write_text("\n".join(lines) + "\n")
 
 
-def test_no_low_voltage_device_overstressed():
+@pytest.fixture(scope="module")
+def run():
     if not NETLIST.exists():
         pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing, run make netlists first")
     if shutil.which("ngspice") is None:
@@ -56,9 +57,9 @@ def test_no_low_voltage_device_overstressed():
     WORK.mkdir(parents=True, exist_ok=True)
     RAW.unlink(missing_ok=True)
     write_models(WORK)
-    run = subprocess.run(["ngspice", "-b", str(DECK)], cwd=WORK, capture_output=True, text=True, timeout=300)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-2000:]
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=WORK, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
     assert "error" not in log.lower(), log[-2000:]
     assert RAW.exists(), "ngspice wrote no waveforms"
 
@@ -67,10 +68,31 @@ def test_no_low_voltage_device_overstressed():
     # the switch must have boosted its gate, otherwise the run proves nothing
     assert max(waveforms["x1.gate"]) > 3.0
     assert waveforms["time"][-1] >= 1.3e-6
+    return NETLIST.read_text(), DECK.read_text(), waveforms
 
-    found = overstress.worst_stress(NETLIST.read_text(), DECK.read_text(), CELL, waveforms)
+
+def test_no_low_voltage_device_overstressed(run):
+    netlist, deck, waveforms = run
+    found = overstress.worst_stress(netlist, deck, CELL, waveforms)
     assert len(found) == TRANSISTORS, f"found {len(found)} transistors in {CELL}, expected {TRANSISTORS}"
     over = [s for s in found if s.margin < 0]
     report = "\n".join(f"{s.device} {s.pair[0]}-{s.pair[1]} {s.volts:.4f} V at {s.time * 1e9:.2f} ns, "
                        f"rating {s.limit} V" for s in over)
     assert not over, f"devices above their rating:\n{report}"
+
+
+def test_no_junction_forward_biased(run):
+    netlist, deck, waveforms = run
+
+    # Judge from the first track on. While the supply ramps, top charges through the source
+    # junction of M4 into its own well, which no ordering inside the cell avoids. The hold
+    # phase recurs between the later tracks and is judged there.
+    half = max(waveforms["vdd"]) / 2
+    start = next(t for t, v in zip(waveforms["time"], waveforms["sample"]) if v > half)
+
+    found = overstress.worst_forward_bias(netlist, deck, CELL, waveforms, start)
+    assert len(found) == TRANSISTORS, f"found {len(found)} transistors in {CELL}, expected {TRANSISTORS}"
+    over = [f for f in found if f.margin < 0]
+    report = "\n".join(f"{f.device} {f.terminal} {f.volts:.4f} V forward at {f.time * 1e9:.2f} ns, "
+                       f"limit {f.limit} V" for f in over)
+    assert not over, f"junctions forward-biased:\n{report}"

@@ -56,6 +56,35 @@ def test_missing_integration_time_fails():
     assert "noise_uv" not in result.stdout
 
 
+def test_unsettled_balance_fails():
+    # the common mode was still falling, 89 mV lower when checked than where the level was read
+    result = run(CASES / "comparator_noise_unsettled")
+    assert result.returncode != 0
+    assert "had not stalled" in result.stderr
+    assert "noise_uv" not in result.stdout
+
+
+def test_decided_pair_fails():
+    # fn and fp at the rails average to vdd/2 and hold it, but they are 1.8 V apart
+    result = run(CASES / "comparator_noise_decided")
+    assert result.returncode != 0
+    assert "had decided" in result.stderr
+    assert "noise_uv" not in result.stdout
+
+
+def test_incomplete_integration_record_fails(tmp_path):
+    path = tmp_path / "noise_integration.txt"
+    path.write_text("t_int = 5e-10\nstall_v = 0.926\n")
+    with pytest.raises(ValueError):
+        comparator_noise.read_integration_time(path)
+    path.write_text("t_int = 5e-10\nt_int = 6e-10\nstall_v = 0.926\nstall_later_v = 0.926\napart_v = 0\n")
+    with pytest.raises(ValueError):
+        comparator_noise.read_integration_time(path)
+    path.write_text("5e-10\n")
+    with pytest.raises(ValueError):
+        comparator_noise.read_integration_time(path)
+
+
 def test_missing_folder_fails(tmp_path):
     result = run(tmp_path / "absent")
     assert result.returncode != 0

@@ -123,3 +123,32 @@ def test_missing_cell_fails():
         overstress.worst_stress(NETLIST.replace("cell", "other"), DECK, "cell", waveforms(rows))
     with pytest.raises(ValueError):
         overstress.worst_stress(NETLIST, "title\n", "cell", waveforms(rows))
+
+
+def test_forward_bias_of_both_diffusions():
+    # inner dips to -0.5 V under XM3's body at 1 ns and rises 0.4 V over XM1's well at 2 ns,
+    # and a, the source of XM2, dips to -0.35 V at 3 ns
+    rows = [
+        [0.0, 0.3, 0.3, 0.0, 1.8, 1.8],
+        [1e-9, 0.3, 0.3, 0.0, 1.8, -0.5],
+        [2e-9, 0.3, 0.3, 0.0, 1.8, 2.2],
+        [3e-9, -0.35, 0.3, 0.0, 1.8, 0.9],
+    ]
+    found = overstress.worst_forward_bias(NETLIST, DECK, "cell", waveforms(rows))
+    assert [(f.device, f.terminal) for f in found] == [("x1.xm3", "d"), ("x1.xm1", "d"), ("x1.xm2", "s")]
+    assert [f.volts for f in found] == pytest.approx([0.5, 0.4, 0.35])
+    assert [f.time for f in found] == pytest.approx([1e-9, 2e-9, 3e-9])
+    assert all(f.margin < 0 for f in found)
+
+
+def test_forward_bias_judged_from_start():
+    rows = [
+        [0.0, 0.3, 0.3, 0.0, 1.8, -0.5],
+        [1e-9, 0.3, 0.3, 0.0, 1.8, 0.9],
+    ]
+    found = overstress.worst_forward_bias(NETLIST, DECK, "cell", waveforms(rows), start=0.5e-9)
+    # XM1's source sits at its well, and every other junction is reversed
+    assert found[0].volts == pytest.approx(0.0)
+    assert all(f.time == pytest.approx(1e-9) for f in found)
+    with pytest.raises(ValueError):
+        overstress.worst_forward_bias(NETLIST, DECK, "cell", waveforms(rows), start=2e-9)

@@ -1,4 +1,4 @@
-bootstrap switch at ff_hot, first track from 0 V and full-scale steps
+bootstrap switch at ff_hot, first track from 0 V and steps between the over-range inputs
 
 * the kit's ff models, written beside the deck by the test from $PDK_ROOT
 .include ff_models.spice
@@ -11,8 +11,9 @@ bootstrap switch at ff_hot, first track from 0 V and full-scale steps
 vsupply vdd_source 0 pwl(0 0 20n {vdd})
 rsupply vdd_source vdd 5
 
-* input through 50 ohm, full-scale steps while the switch holds
-vinput vin_source 0 pwl(0 1.5 300n 1.5 301n 0.3 800n 0.3 801n 1.5)
+* input through 50 ohm, stepping while the switch holds between 0.15 V and 1.65 V, the pin
+* levels of -1.5 V and +1.5 V differential, 0.3 V beyond full scale
+vinput vin_source 0 pwl(0 1.65 300n 1.65 301n 0.15 800n 0.15 801n 1.65)
 rinput vin_source vin 50
 
 * sample low for two cycles after power-up, then three 187.5 ns tracks at 2 MS/s
@@ -31,7 +32,7 @@ set filetype=ascii
 
 * Gear integration with 20 ps steps, because trapezoidal ringing on the sample edges reads as tens of mV of false overshoot.
 option method=gear
-save v(vin) v(vout) v(sample) v(vdd) v(x1.sampleb) v(x1.bottom) v(x1.cascode) v(x1.gate) v(x1.top)
+save v(vin) v(vout) v(sample) v(vdd) v(x1.sampleb) v(x1.grounding) v(x1.bottom) v(x1.cascode) v(x1.gate) v(x1.top)
 tran 10p 1.4u 0 20p
 write bootstrap_overstress.raw
 .endc
