@@ -29,13 +29,18 @@ let half = supply_v / 2
 
 * A decision that has not come when the clock falls is taken to come then, the rest of the half
 * period, so a comparator that never decides fails the row instead of voiding the run. ngspice keeps
-* a vector's value when a measure fails, so each decision starts at the falling edge.
+* a vector's value when a measure fails, so each decision starts at the falling edge. The last
+* crossing counts, and q must still hold it at the falling edge where the logic reads it.
 
 * positive decision, fp loses
 meas tran rise_clock when v(clk)=$&half rise=2
 meas tran fall_clock when v(clk)=$&half fall=2
 let rise_q = fall_clock
-meas tran rise_q when v(q)=$&half rise=1 from=$&rise_clock to=$&fall_clock
+meas tran rise_q when v(q)=$&half rise=last from=$&rise_clock to=$&fall_clock
+meas tran q_positive find v(q) at=$&fall_clock
+if q_positive < half
+  let rise_q = fall_clock
+end
 meas tran fp_min min v(xdut.fp) from=$&rise_clock to=$&fall_clock
 meas tran fp_end find v(xdut.fp) at=$&fall_clock
 
@@ -43,7 +48,11 @@ meas tran fp_end find v(xdut.fp) at=$&fall_clock
 meas tran rise_clock2 when v(clk)=$&half rise=3
 meas tran fall_clock2 when v(clk)=$&half fall=3
 let fall_q = fall_clock2
-meas tran fall_q when v(q)=$&half fall=1 from=$&rise_clock2 to=$&fall_clock2
+meas tran fall_q when v(q)=$&half fall=last from=$&rise_clock2 to=$&fall_clock2
+meas tran q_negative find v(q) at=$&fall_clock2
+if q_negative > half
+  let fall_q = fall_clock2
+end
 meas tran fn_min min v(xdut.fn) from=$&rise_clock2 to=$&fall_clock2
 meas tran fn_end find v(xdut.fn) at=$&fall_clock2
 

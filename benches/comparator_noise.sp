@@ -29,6 +29,10 @@ vhold holdlevel 0 {vdd}
 lholdn holdlevel xdut.fn 1k
 lholdp holdlevel xdut.fp 1k
 
+* Tie fn to fp for the transient, so that the drawn layout's small asymmetry cannot regenerate and
+* part them before the common fall ends. The tie opens for the noise analysis.
+rtie xdut.fn xdut.fp 1
+
 .control
 set num_threads=1
 
@@ -69,6 +73,7 @@ echo "stall_v = $&stall" >> noise_integration.txt
 echo "stall_later_v = $&stall_later" >> noise_integration.txt
 echo "apart_v = $&stall_apart" >> noise_integration.txt
 delete all
+alter rtie 1e15
 
 * noise and gain with the clock high and fn, fp held at the mid-integration level
 alter vhold dc = hold_v

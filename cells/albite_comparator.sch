@@ -47,24 +47,24 @@ C {lab_pin.sym} -20 450 0 1 {name=p22 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 20 480 0 0 {name=p23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 450 0 0 {name=p24 sig_type=std_logic lab=vss}
 T {half the pull-up width} 90 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M7 W=2 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=p25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 450 0 1 {name=p26 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 620 480 0 0 {name=p27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 450 0 0 {name=p28 sig_type=std_logic lab=vss}
-T {long and narrow so fn and fp integrate for about 0.6 ns, which sets the noise} 690 420 0 0 0.2 0.2 {}
+T {narrow so fn and fp integrate for about 0.6 ns with their drawn wiring, which sets the noise} 690 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=p29 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 580 300 0 1 {name=p30 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 330 0 0 {name=p31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 300 0 0 {name=p32 sig_type=std_logic lab=vss}
-T {lvt so it stays on until the control pair engages, two fingers interdigitated ABBA} 690 270 0 0 0.2 0.2 {}
+T {lvt so it stays on until the control pair engages, two fingers sharing one drain strip, AABB} 690 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=M9 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p33 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 980 300 0 1 {name=p34 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 330 0 0 {name=p35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 300 0 0 {name=p36 sig_type=std_logic lab=vss}
-T {lvt so it stays on until the control pair engages, two fingers interdigitated ABBA} 1090 270 0 0 0.2 0.2 {}
+T {lvt so it stays on until the control pair engages, two fingers sharing one drain strip, AABB} 1090 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M10 W=12 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 0 {name=p37 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 150 0 1 {name=p38 sig_type=std_logic lab=inp}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 620 -120 0 0 {name=p45 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 -150 0 1 {name=p46 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 -180 0 0 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -150 0 0 {name=p48 sig_type=std_logic lab=vdd}
-T {area 2 um2 for 2.5 mV of referred offset, two fingers interdigitated ABBA} 690 -180 0 0 0.2 0.2 {}
+T {area 2 um2 for 2.5 mV of referred offset, two fingers sharing one drain strip, AABB} 690 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -150 0 0 {name=M13 W=4 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -120 0 0 {name=p49 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 980 -150 0 1 {name=p50 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 -180 0 0 {name=p51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -150 0 0 {name=p52 sig_type=std_logic lab=vdd}
-T {area 2 um2 for 2.5 mV of referred offset, two fingers interdigitated ABBA} 1090 -180 0 0 0.2 0.2 {}
+T {area 2 um2 for 2.5 mV of referred offset, two fingers sharing one drain strip, AABB} 1090 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=p53 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 580 -300 0 1 {name=p54 sig_type=std_logic lab=clkg}
@@ -101,12 +101,12 @@ C {lab_pin.sym} 980 -300 0 1 {name=p58 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 1020 -330 0 0 {name=p59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -300 0 0 {name=p60 sig_type=std_logic lab=vdd}
 T {precharges fp within the reset half} 1090 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M16 W=2 L=0.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -270 0 0 {name=p71 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1780 -300 0 1 {name=p72 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1820 -330 0 0 {name=p73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -300 0 0 {name=p74 sig_type=std_logic lab=vdd}
-T {supplies the latch only} 1890 -330 0 0 0.2 0.2 {}
+T {long, so the current through the latch while fn and fp fall stays small} 1890 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -150 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -120 0 0 {name=p75 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 -150 0 1 {name=p76 sig_type=std_logic lab=outn}
