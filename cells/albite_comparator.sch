@@ -131,18 +131,18 @@ C {lab_pin.sym} 2180 0 0 1 {name=p88 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2220 30 0 0 {name=p89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 0 0 0 {name=p90 sig_type=std_logic lab=vss}
 T {latch pull-down} 2290 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=M21 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 120 0 0 {name=p91 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1780 150 0 1 {name=p92 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1820 180 0 0 {name=p93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 0 0 {name=p94 sig_type=std_logic lab=vss}
-T {holds outp low until fn has fallen} 1890 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 150 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds outp low until fn has fallen, 2 um against the weak latch supply so fn carries little gate load} 1890 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 150 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 120 0 0 {name=p95 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2180 150 0 1 {name=p96 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2220 180 0 0 {name=p97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 150 0 0 {name=p98 sig_type=std_logic lab=vss}
-T {holds outn low until fp has fallen} 2290 120 0 0 0.2 0.2 {}
+T {holds outn low until fp has fallen, 2 um against the weak latch supply so fp carries little gate load} 2290 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -270 0 0 {name=p103 sig_type=std_logic lab=qset}
 C {lab_pin.sym} 2980 -300 0 1 {name=p104 sig_type=std_logic lab=outn}
