@@ -36,6 +36,21 @@ Noise over its target at ff_hot
 Integration time taken from the control threshold
    t_int was first the time for fn and fp to fall by the control pMOS threshold. The pfet_01v8_lvt threshold is only about 0.16 V at ff_hot, which gave 0.094 ns and 674 uV. t_int is now twice the time from the gated clock edge to the midpoint of the common fall of fn and fp with equal inputs, and the noise analysis is taken at that midpoint. The deck checks that the level at which the control pair holds the nodes has settled and otherwise writes no t_int, so the script fails.
 
+Noise balance read after the decision
+   comparator_noise took the balance level of fn and fp at 10 ns and 11.5 ns, when the pair had already decided and sat at the rails, so it read their mean (0.89994 V at tt) and its settling check could not fail. The deck now finds the end of the common fall, where its slope eases to 10 mV/ns, and reads the level half the fall's duration later (0.80 ns after the edge at tt, with fn and fp 95 uV apart). The script refuses a level that drifts by more than 5 mV or a pair more than 5 mV apart, and two planted cases in ``tests/cases`` make each refusal fail.
+
+Noise balance caught on the clock kick
+   The first search for the end of the fall started at the clock edge and caught the edge's upward kick, which gave a level of 1.787 V and an integration time of 0.068 ns. The search now starts once the common mode has fallen by a tenth of the supply.
+
+Noise balance read in the undershoot
+   At ss_cold the common mode undershoots after its fall (0.778 V before it settles at 0.787 V), and a level read at the end of the fall was 10.3 mV low, which the new check refused. The level is read half the fall's duration after its end.
+
+A missing decision voided the run
+   When q never moved, the delay deck printed an empty decision_ns and the run was voided instead of failing the row. Each decision now starts at the falling edge, the measure runs from the rising to the falling edge, and the bench lists the two measures as allowed to fail, so a comparator that never decides prints 15.6 ns.
+
+Offset runs voided by a glitch of q at ss_cold
+   At ss_cold with mismatch, 4 of 30 offset samples gave no figure. Within 1 mV of the threshold the second stage sometimes fired on a few millivolts of first-stage difference, q rose for about a nanosecond and the control pair then regenerated the other way, so the bench, which took the first rise of q as the flip and wanted q high ever after, found q low again. The final decisions at the falling edge were monotonic in every sample. The offset deck now reads q just before each falling edge, where the logic reads it, and counts any later low decision as a reversal that voids the sample. The delay deck likewise takes the last crossing of q and wants q at the right level at the falling edge.
+
 Time step too small
    The delay deck stopped at 46.875 ns with "Timestep too small" on the enable source at a 10 ps step. A 5 ps step runs.
 
@@ -47,6 +62,33 @@ No data from ``.noise``
 
 A late decision printed nothing
    The delay deck first printed each sign's decision time only when q moved before the clock fell, so a late decision would have left the row judged on the other sign alone. Both signs are now printed whatever they measure.
+
+Comparator layout
+-----------------
+
+Precharge drain left off fp
+   The first full layout never joined the right precharge device's drain to the fp track, and LVS found an extra net. An m2 bridge now joins them.
+
+The same side lost both decisions
+   On the first extraction the comparator gave the same answer at plus and minus 1 mV at every corner. The control pair and the switch pair were drawn as one four-finger row, ABBA, in which the outer device had two unshared drain strips and the inner one a shared strip, so fn carried 1.16 um2 of drain against 0.58 um2 on fp, about 1 fF of junction. Each pair is now drawn AABB with end dummies, each device's two fingers sharing one drain strip, so both drains have the same area.
+
+A clock track beside one gate track
+   With the drains equal, fp lost both decisions. The gated clock ran under the control pair beside the fn gate track only, and coupled 1.34 fF to fn against 1.01 fF to fp. At the clock edge that difference kicks fn and fp apart by more than a 1 mV input does. The gated clock now runs up both outer sides to the precharge gates and across the top on metal 4, which brings the difference to 0.01 fF.
+
+Gate tracks on opposite sides of the control pair
+   The cross-coupled gate tracks ran above the pair for fp and below it for fn, so fp sat nearer the latch's supply node and fn nearer the input pair's ring. fp coupled 0.169 fF to the latch node against 0.093 fF on fn, and at ff_hot one sign never decided. Both gate tracks now run above the pair and change places at its axis, each half near the pair and half one track further out, so the two nets see the same neighbours. The difference to the latch node is now 0.018 fF.
+
+Energy over its limit on the extraction
+   With the drawn wiring, about 14 fF on each of fn and fp, the energy at tt was 1.02 pJ against 1.0 pJ, and 0.36 pJ of it came through the latch's supply device while fn and fp were still falling and the holding nMOS still conducted. The first-stage tail is now 0.15 um long instead of 0.3 um, so fn and fp fall sooner, the latch's supply device is 0.3 um long, and the holding nMOS are 2 um instead of 4 um. The energy is 0.77 pJ.
+
+Latch supply fingers too close
+   Lengthening the latch's supply device to 0.3 um brought its diffusion within 0.27 um of its neighbours and left a sliver of metal 1 at its source. The two fingers moved 0.1 um inward and their source straps follow the source.
+
+Noise balance lost on the extraction
+   With equal inputs the drawn comparator still parts fn and fp within a nanosecond, since its layout leaves a small offset, so the noise deck found no balance to read. fn and fp are tied through 1 ohm for the transient, which leaves their common fall as it is and stops them regenerating, and the tie is opened for the noise analysis.
+
+Decision time over its design target
+   The design target is 1.5 ns at every corner, half the 3 ns limit. The first extraction gave 1.86, 1.79 and 2.17 ns at tt, ss_cold and ff_hot. A shorter tail and the balanced gate tracks gave 1.60, 1.83 and 1.67 ns. Halving the holding nMOS gave 1.40, 1.77 and 1.52 ns. The rest is the drawn wiring on fn and fp, and a wider tail that would recover it would raise the noise at ff_hot past its 360 uV target, so the target stays missed at ss_cold and ff_hot and is listed in ``signoff/pending``.
 
 Sampling switch, drivers and DAC
 --------------------------------
@@ -67,7 +109,13 @@ Gate and cascode below ground
    At 1.98 V the internal inverter's output overshot vdd by about 7 mV each time sample rose and undershot ground by about 2 mV as it fell, which put its own devices and the two 1.8 V devices it drives just over 1.98 V. The overshoot is Miller coupling and did not shrink with sizing. The inverter, the bottom-plate grounding device and the gate pull-down are now g5v0d10v5 devices, and the overstress test holds every transistor to its own rating.
 
 Bootstrap capacitor bottom plate below ground
-   At the start of tracking the bottom plate of the bootstrap capacitor dips to about -0.45 V for a moment, which barely forward-biases the grounding device's drain junction. It is not fixed yet.
+   At the start of tracking the bottom plate was released before the boosted gate had turned the switch's charging device on, so the gate drew its charge out of the capacitor and the plate floated to -0.47 V. That forward-biased the grounding device's drain by 0.47 V and the top-side pMOS source by 0.48 V. A small 5 V inverter driven by the boosted gate now drives the grounding device, so the plate stays grounded until the gate has risen and is grounded again only after it has fallen. The worst junction in the overstress run at ff_hot is now 0.15 V.
+
+Weak grounding device after the first junction fix
+   The inverter alone, with the old 2 um grounding device, still left a -0.18 V dip and cost 54 mV of overdrive and 0.7 ns of settling, because the device was too weak for the gate's charging current. The grounding device is now 4 um, the inverter 0.5 um and the bootstrap capacitor 17 um square, which restores the overdrive (1.733 V against 1.740 V) and the settling (16.8 ns to 0.6 mV).
+
+Junction forward-biased during power-up
+   While the supply ramps in 20 ns, the source junction of the top-side pMOS conducts into its own well by up to 0.95 V, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp. The overstress test judges junctions from the first track on and names this exception, and it stays listed in ``signoff/pending``.
 
 Stray file from ngspice
    ngspice writes ``bsim4v5.out`` into its working folder. The overstress test runs ngspice in ``build/tests``.
@@ -77,6 +125,12 @@ Converter
 
 Full scale lost to the top-plate parasitics
    With the input sampled on the whole top plate the DAC reaches only Ct/(Ct + Cp) of the span that the input took, about plus or minus 1.188 V at tt, so inputs at plus and minus 1.2 V would read as end codes. Weights 3 to 1, the LSB unit and the dummy now sit on a sub-array that samples no input and is joined to the top plate after sampling, which gives plus or minus 1.226 V at tt.
+
+Range too wide for the LSB
+   With 16 units off the sampling node the range was 1.222 V to 1.228 V, so one LSB was about 2.39 mV against the specified 2.34 mV. With weight 3, the LSB unit and the dummy (10 units) on the sub-array the range was 1.209 V to 1.213 V on the schematic.
+
+Range at its lower bound with the drawn comparator
+   The extracted comparator adds its input wiring to the top plates, and with 10 units off the sampling node the range at ff_hot fell to 1.2053 V against its 1.205 V bound. Weight 1 joined the sub-array (12 units), which gives 1.2135 V, 1.2157 V and 1.2100 V at tt, ss_cold and ff_hot.
 
 Join measured against a parameter
    The first join measurement in dac_dnl compared the join gate with ``{vdd/2}`` inside the control block, where parameters are not substituted, so the measure found nothing and the run gave no figure. The threshold is now half of the supply vector taken from the run.

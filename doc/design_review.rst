@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it. A run that does not exist yet is named as later work, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it. A run that does not exist yet is named as later work, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - At 1.98 V the boosted gate reaches about 3.07 V over the drain on a full-scale step and up to 3.4 V on a first track from 0 V, and the gate pull-down's cascode sees about 2.2 V.
      - Every device that can exceed 1.98 V between two terminals in any phase is a g5v0d10v5 device. The overstress run also showed Miller overshoot of a few millivolts on the switch's internal inverter at 1.98 V, so that inverter and the two devices it drives are 5 V devices too.
-     - ``tests/test_bootstrap_overstress.py`` at ff_hot, which fails if a 1.8 V device exceeds 1.98 V or a 5 V device exceeds 5.5 V between any two terminals.
+     - ``tests/test_bootstrap_overstress.py`` at ff_hot, which fails if a 1.8 V device exceeds 1.98 V or a 5 V device exceeds 5.5 V between any two terminals, and since C2 also if a junction is forward-biased by more than 0.3 V.
    * - R5
      - medium
      - At ss_cold and 1.62 V with standard-threshold devices the switches under the input pair pinch off before the control pMOS conduct, so the control pair never acts.
@@ -70,10 +70,60 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - S1
      - high
      - With Cp at 3% of Ct the converter saturates at plus or minus 1.165 V, so inputs at plus and minus 1.2 V give end codes and 0.6 V reads about 8 LSB off the endpoint line. The linearity bench at plus and minus 1.1 V missed it.
-     - Weights 3 to 1, the LSB unit and the dummy (16 units a side) sit on a separate sub-array top plate. It is shorted between sides while tracking and joined to the main top plate once the sampling switches are open, so the input is sampled on 496 units plus Cp while all 512 switch. A non-overlapping generator in albite_subarray_switch orders the two.
+     - Part of the array sits on a separate sub-array top plate. It is shorted between sides while tracking and joined to the main top plate once the sampling switches are open, so the input is sampled on fewer units plus Cp while all 512 switch. A non-overlapping generator in albite_subarray_switch orders the two. The sub-array first held 16 units and since C1 holds 12.
      - input_range and subarray_join_order rows from dac_dnl at every corner, and adc_dc across plus and minus 1.2 V.
    * - S2
      - medium
      - Nothing bounds when the routed logic sets the DAC. A path of 5.5 ns at the slow corner leaves the DAC about 10 ns, where its error passes 1/2 LSB, and the co-simulated logic in adc_dc had no delay at all.
      - The co-simulated outputs arrive 3 ns after each falling edge in adc_dc, and the DAC must settle within 12 ns. The flow will constrain level_p, level_n and enable to arrive within 3 ns of the falling edge, clock tree included.
      - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. Later: the flow's output constraint, listed in ``signoff/pending``.
+   * - R12
+     - medium
+     - A noise fault planted in the comparator's first stage cannot fail its row. The noise is 263 to 376 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
+     - The comparator fault breaks the technique instead. The control pMOS M12 has its gate on its own drain, in the schematic and the layout alike, so the pair no longer pulls the losing node back and no decision comes. comparator_delay then prints the rest of the half period (C4).
+     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``. The fault that moves a model figure waits for the model.
+   * - R13
+     - medium
+     - With the range at exactly 1.2 V a comparator offset of one sigma clips the +1.2 V input by two codes, and the middle codes sit up to 1.5 LSB from the endpoint line.
+     - The input range is held between 1.205 V and 1.220 V at every corner (C1).
+     - input_range row, with its upper bound, from dac_dnl at every corner and at the six crossings of ``doc/crossings.rst``.
+   * - R14
+     - medium
+     - adc_model must run the converter transient a second time at each corner, and a logic_flow bench without no_corners would print the same slack three times.
+     - Each converter transient stays within 10 CPU minutes, and logic_flow takes no_corners with its reason.
+     - Later: the adc_model and logic_flow benches, listed in ``signoff/pending``. The adc_dc run time is in the sign-off log.
+   * - R15
+     - low
+     - code_difference_lsb is an integer, so an input 0.05 LSB from a transition reads one code apart though the model is good.
+     - adc_model also prints the largest distance of each transistor code from the model's unrounded value, with a 0.5 LSB target.
+     - Later: adc_model, listed in ``signoff/pending``.
+   * - C1
+     - medium
+     - With 16 units off the sampling node the range was 1.222 V to 1.228 V, so one LSB was 2.39 mV against 2.34 mV.
+     - Weights 3 and 1, the LSB unit and the dummy (12 units) sit on the sub-array. Ten units were tried first and left 1.2053 V at ff_hot once the comparator's extracted input wiring loaded the top plates. With 12 the range is 1.214 V, 1.216 V and 1.210 V at tt, ss_cold and ff_hot.
+     - input_range row from dac_dnl at every corner.
+   * - C2
+     - medium
+     - The bootstrap capacitor's bottom plate dipped to -0.47 V at the start of tracking and forward-biased two junctions by 0.47 V and 0.48 V.
+     - An inverter driven by the boosted gate holds the bottom plate grounded until the gate has risen, with a wider grounding device and a 17 um bootstrap capacitor so tracking is unchanged. The worst junction is now 0.15 V. A junction of the top-side pMOS still conducts while the supply ramps, and is listed in ``signoff/pending``.
+     - ``tests/test_bootstrap_overstress.py`` at ff_hot, which also fails on a junction forward-biased by more than 0.3 V from the first track on.
+   * - C3
+     - medium
+     - comparator_noise read the balance level of fn and fp after the pair had decided, so it took the mean of the rails and its settling check could not fail.
+     - The level is read after the common fall ends and before fn and fp part, and a level that drifts or a pair that has parted is refused. At tt the noise was 320 uV before and 322 uV after.
+     - comparator_noise at every corner, and two planted cases in ``tests/test_comparator_noise.py`` that must fail.
+   * - C4
+     - medium
+     - A comparator that never decides made comparator_delay print no figure, so the run was voided instead of the row failing.
+     - Each decision is taken to come at the falling edge unless q has crossed and still holds the right level there, so a missing decision prints 15.6 ns.
+     - comparator_decision_time row, and the comparator fault of R12, which it catches.
+   * - C5
+     - low
+     - No transistor run converted an input beyond full scale.
+     - adc_overrange converts -1.5 V and +1.5 V and then a mid-scale input at tt. They give 0, 1023 and the ideal code 512.
+     - overrange_end_codes and overrange_recovery rows at tt, with their reason, and the overstress test, whose input steps reach the pin levels of plus and minus 1.5 V.
+   * - C6
+     - low
+     - The measurement that the overstress test used sat in ``model/``, which is meant for the converter model, and the DAC netlist was written twice by one check.
+     - The measurement moved to ``tests/overstress.py``, and the DAC netlist is a file target of the Makefile.
+     - ``make check``.
