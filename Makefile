@@ -64,7 +64,7 @@ converter: all
 	signoff sim signoff/albite.toml adc_dc --corner tt
 	@grep -E '^(input_mv|code) ' build/signoff/albite.sim.adc_dc/spec/adc_dc/tt/post.log
 
-# not part of CI: about an hour on three cores
+# not part of CI: about a quarter of an hour on three cores
 crossings: all
 	$(PYTHON) benches/crossings.py
 

@@ -79,9 +79,9 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. Later: the flow's output constraint, listed in ``signoff/pending``.
    * - R12
      - medium
-     - A noise fault planted in the comparator's first stage cannot fail its row. The noise is 263 to 376 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
+     - A noise fault planted in the comparator's first stage cannot fail its row. The extracted noise is 245 to 358 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
      - The comparator fault breaks the technique instead. The control pMOS M12 has its gate on its own drain, in the schematic and the layout alike, so the pair no longer pulls the losing node back and no decision comes. comparator_delay then prints the rest of the half period (C4).
-     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``. The fault that moves a model figure waits for the model.
+     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure waits for the model.
    * - R13
      - medium
      - With the range at exactly 1.2 V a comparator offset of one sigma clips the +1.2 V input by two codes, and the middle codes sit up to 1.5 LSB from the endpoint line.
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - C3
      - medium
      - comparator_noise read the balance level of fn and fp after the pair had decided, so it took the mean of the rails and its settling check could not fail.
-     - The level is read after the common fall ends and before fn and fp part, and a level that drifts or a pair that has parted is refused. At tt the noise was 320 uV before and 322 uV after.
+     - The level is read after the common fall ends and before fn and fp part, and a level that drifts or a pair that has parted is refused. On the schematic at tt the noise was 320 uV before and 322 uV after. On the extraction the transient also ties fn to fp, since the layout's small offset parts them before the fall ends.
      - comparator_noise at every corner, and two planted cases in ``tests/test_comparator_noise.py`` that must fail.
    * - C4
      - medium
