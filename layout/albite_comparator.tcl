@@ -1,4 +1,5 @@
 drc off
+units internal
 snap internal
 load albite_comparator -silent
 box values 0 0 0 0
@@ -201,6 +202,10 @@ foreach y {9.4 10.6} {
     foreach x {-1.58 0 1.58} { v1 $x $y }
     h2 $y -2.565 2.565
 }
+
+# cross-coupled gates, both above the pair and changing places at its axis
+# Each net runs half its length on the inner track and half on the outer one, so fn and fp see
+# the same neighbours. fn crosses over fp on metal 3 at the axis.
 foreach x {-1.185 -0.395 0.395 1.185} { v1 $x 11.32 }
 h2 11.32 -1.185 -0.3
 rect m2 -0.43 11.32 -0.17 11.76
@@ -218,8 +223,9 @@ foreach x {-4.4 4.4} {
     v1 [expr {$x > 0 ? 4.18 : -4.18}] 10.0
 }
 
-# clkg reaches the precharge gates from above and outside the spines, since a track through
-# the pair would lie beside one gate track only and kick fn and fp unequally at the clock edge
+# clkg reaches the precharge gates from outside the spines and joins across the top on metal 4,
+# since a track through the pair would lie beside one gate track only and kick fn and fp
+# unequally at the clock edge
 foreach x {-6.0 6.0} {
     h2 9.155 [expr {$x > 0 ? 4.4 : -4.4}] $x
     v2 $x 9.155
