@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 840 -130 0 1 {name=l9 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l10 sig_type=std_logic lab=grounding}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {grounds the bottom plate until the gate has turned M6 on, so the plate never floats below ground as the capacitor charges the gate} 760 -50 0 0 0.2 0.2 {}
+T {grounds the bottom plate until the gate has turned M6 on, 4 um so it sinks the charge that the gate draws from the capacitor and the plate never dips below ground} 760 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -100 0 0 {name=M4
 L=0.5
 W=2
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1620 -130 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l48 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l49 sig_type=std_logic lab=grounding}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l50 sig_type=std_logic lab=vdd}
-T {grounding inverter pull-up, 5 V device because its input is the boosted gate} 1540 -50 0 0 0.2 0.2 {}
+T {grounding inverter pull-up, 5 V device because its input is the boosted gate, near the smallest size so it loads the gate little} 1540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1860 -100 0 0 {name=M11
 L=0.5
 W=0.5
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1880 -130 0 1 {name=l51 sig_type=std_logic lab=grounding
 C {devices/lab_pin.sym} 1840 -100 0 0 {name=l52 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1880 -70 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1880 -100 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {grounding inverter pull-down, releases the bottom plate only once the gate has risen past its threshold} 1800 -50 0 0 0.2 0.2 {}
+T {grounding inverter pull-down, releases the bottom plate only once the gate has risen past its threshold, near the smallest size so it loads the gate little} 1800 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -320 0 0 {name=M6
 L=0.5
 W=4

@@ -52,7 +52,7 @@ C {lab_pin.sym} 620 420 0 0 {name=p25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 450 0 1 {name=p26 sig_type=std_logic lab=clkg}
 C {lab_pin.sym} 620 480 0 0 {name=p27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 450 0 0 {name=p28 sig_type=std_logic lab=vss}
-T {narrow so fn and fp integrate for about 0.6 ns with their drawn wiring, which sets the noise} 690 420 0 0 0.2 0.2 {}
+T {narrow so fn and fp integrate for about 0.5 ns with their drawn wiring, which sets the noise} 690 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=M8 W=4 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=p29 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 580 300 0 1 {name=p30 sig_type=std_logic lab=fp}

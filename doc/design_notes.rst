@@ -78,6 +78,12 @@ A clock track beside one gate track
 Gate tracks on opposite sides of the control pair
    The cross-coupled gate tracks ran above the pair for fp and below it for fn, so fp sat nearer the latch's supply node and fn nearer the input pair's ring. fp coupled 0.169 fF to the latch node against 0.093 fF on fn, and at ff_hot one sign never decided. Both gate tracks now run above the pair and change places at its axis, each half near the pair and half one track further out, so the two nets see the same neighbours. The difference to the latch node is now 0.018 fF.
 
+Metal 4 link left open
+   The first metal 4 link of the gated clock was drawn with a via3 of 0.2 um, which Magic writes no cut for, so the two sides of the gated clock stayed apart and LVS found an extra net. The via3 is now drawn 0.32 um square in a 0.4 um metal 3 pad.
+
+Twisted gate tracks too close
+   The outer gate track first sat 0.4 um above the inner one, and the via pads on it came within 0.13 um of the inner track against the 0.14 um metal 2 spacing. The outer track is now 0.44 um above the inner one.
+
 Energy over its limit on the extraction
    With the drawn wiring, about 14 fF on each of fn and fp, the energy at tt was 1.02 pJ against 1.0 pJ, and 0.36 pJ of it came through the latch's supply device while fn and fp were still falling and the holding nMOS still conducted. The first-stage tail is now 0.15 um long instead of 0.3 um, so fn and fp fall sooner, the latch's supply device is 0.3 um long, and the holding nMOS are 2 um instead of 4 um. The energy is 0.77 pJ.
 
@@ -89,6 +95,15 @@ Noise balance lost on the extraction
 
 Decision time over its design target
    The design target is 1.5 ns at every corner, half the 3 ns limit. The first extraction gave 1.86, 1.79 and 2.17 ns at tt, ss_cold and ff_hot. A shorter tail and the balanced gate tracks gave 1.60, 1.83 and 1.67 ns. Halving the holding nMOS gave 1.40, 1.77 and 1.52 ns. The rest is the drawn wiring on fn and fp, and a wider tail that would recover it would raise the noise at ff_hot past its 360 uV target, so the target stays missed at ss_cold and ff_hot and is listed in ``signoff/pending``.
+
+Corner crossings
+----------------
+
+Mismatch figures read as failures
+   The first crossings script took a figure printed over mismatch samples, which carries its sigma in brackets after a space, for an unparsed line, and listed every mismatch run as failed. It now reads the sigma as part of the figure.
+
+Converter runs without the logic library
+   The first crossings run started before the co-simulation library had been built, and every adc_dc run stopped at ngspice's d_cosim load. ``make crossings`` now builds everything first.
 
 Sampling switch, drivers and DAC
 --------------------------------

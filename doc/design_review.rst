@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it. A run that does not exist yet is named as later work, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it. A run that does not exist yet is named as later work, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - C3
      - medium
      - comparator_noise read the balance level of fn and fp after the pair had decided, so it took the mean of the rails and its settling check could not fail.
-     - The level is read after the common fall ends and before fn and fp part, and a level that drifts or a pair that has parted is refused. On the schematic at tt the noise was 320 uV before and 322 uV after. On the extraction the transient also ties fn to fp, since the layout's small offset parts them before the fall ends.
+     - The level is read after the common fall ends and before fn and fp part, and a level that drifts or a pair that has parted is refused. On the schematic at tt the noise was 320 uV before and 322 uV after. On the extraction the transient also ties fn to fp through 1 ohm, since the layout's small offset parts them before the fall ends. Since then fn and fp cannot part in the deck, so in a run only the drift check can fail, and the check that they had not parted fails only on its planted case.
      - comparator_noise at every corner, and two planted cases in ``tests/test_comparator_noise.py`` that must fail.
    * - C4
      - medium
@@ -127,3 +127,8 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - The measurement that the overstress test used sat in ``model/``, which is meant for the converter model, and the DAC netlist was written twice by one check.
      - The measurement moved to ``tests/overstress.py``, and the DAC netlist is a file target of the Makefile.
      - ``make check``.
+   * - L1
+     - medium
+     - The plan draws the control pair and the switch pair interdigitated ABBA. Drawn as one four-finger row, the outer device has two unshared drain strips and the inner one a shared strip, so fn carried 1.16 um2 of drain against 0.58 um2 on fp, and the extracted comparator gave the same answer at plus and minus 1 mV.
+     - Each pair is drawn AABB with end dummies, each device's two fingers sharing one drain strip, so the drains are equal. The pair gives up a common centroid over about 1.6 um, where its gradient offset is small beside its random offset of 2.5 mV referred.
+     - comparator_delay on the extraction at every corner, and comparator_offset with 30 samples at tt, ss_cold and ff_hot.
