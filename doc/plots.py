@@ -81,6 +81,50 @@ def comparator(base, output):
     figure.savefig(output, dpi=100)
 
 
+def model_figures(folder):
+    figures = {}
+    for line in (folder / "command.log").read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def model_spectrum(base, output):
+    folder = run_folder(base, "adc_model", "tt")
+    codes = np.loadtxt(folder / "model_record.txt")
+    figures = model_figures(folder)
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    spectrum[1:-1] *= 2
+    full_scale = (1024 / 2) ** 2 * codes.size ** 2 / 2
+    frequency_khz = np.arange(spectrum.size) * 2000 / codes.size
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(frequency_khz[1:], 10 * np.log10(spectrum[1:] / full_scale + 1e-20), linewidth=0.6)
+    axes.set_ylim(-130, 5)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("dBFS")
+    axes.set_title(f"Model, tt, -0.5 dBFS sine, 4096 points: SNDR {figures['sndr_db']:.1f} dB, "
+                   f"ENOB {figures['enob_bits']:.2f}", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def model_linearity(base, output):
+    table = np.loadtxt(run_folder(base, "adc_model", "tt") / "model_linearity.txt")
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    axes[0].plot(table[:, 0], table[:, 1], linewidth=0.6)
+    axes[0].set_ylabel("DNL (LSB)")
+    axes[0].set_title("Model, tt, one fixed-seed draw of unit mismatch", fontsize=9)
+    axes[1].plot(table[:, 0], table[:, 2], linewidth=0.6)
+    axes[1].set_ylabel("INL (LSB)")
+    axes[1].set_xlabel("code")
+    for row in axes:
+        row.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"))
@@ -90,3 +134,5 @@ if __name__ == "__main__":
     transfer(args.runs, out / "transfer.png")
     conversion(args.runs, out / "conversion_tt.png")
     comparator(args.runs, out / "comparator_tt.png")
+    model_spectrum(args.runs, out / "model_spectrum_tt.png")
+    model_linearity(args.runs, out / "model_linearity_tt.png")
