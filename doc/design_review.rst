@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it. A run that does not exist yet is named as later work, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - high
      - A model built from offset, noise and DNL alone steps in 2.344 mV. With top-plate parasitics at 4% of the array, inputs at -1.0993 V and +1.1007 V read 24 and 1000 on transistors and 42 and 981 in the model, and the MIM corner moves the ratio from 3.3% to 4.9%.
      - The model bench simulates the DAC's step weights with their attenuation and the comparator's nominal offset at its own corner and takes both.
-     - Later: the adc_model bench and the model_agreement row at every corner. The dac_dnl bench already prints the gain and attenuation that the model will take.
+     - adc_model at every corner, which simulates the sampling gain and each weight's step in both directions, and the comparator's nominal offset, and holds the model's codes for the five DC inputs to the transistor codes in the model_agreement row.
    * - R2
      - medium
      - A perfect converter reads up to 0.75 LSB against the endpoint line from the truncation of its five codes alone, so a 0.5 LSB INL bow fails the 1 LSB typical row.
      - The row is kept, and the converter's own INL is held to 0.25 LSB. Each input carries a 0.7 mV offset so that no residue is exactly zero.
-     - adc_dc_typical and adc_dc. The INL and DNL records come later from the model.
+     - adc_dc_typical and adc_dc. The full-code INL and DNL come from the model in adc_model.
    * - R3
      - medium
      - ``.noise`` referred to the source behind 50 ohm and the 5.12 pF load puts a pole at 622 MHz inside the 1.25 GHz noise band, so a true 330 uV reads 505 uV.
@@ -51,17 +51,17 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - About 51 registers at 32 MHz draw about 42 uA, more than any analog block and absent from the transistor figure, and would keep drawing it in the lower-power mode.
      - A logic line in the current budget, the flow's power report in the datasheet, and a gated logic clock for the lower-power speed.
-     - Later: the flow's power report. The logic has 51 registers after synthesis.
+     - logic_flow prints the logic's mean current at 32 MHz from the flow's power report, and the datasheet adds it to the analog current.
    * - R9
      - medium
      - adc_dc and adc_model each run the whole converter at three corners, and a planted fault on a converter row would add three more runs.
      - Each converter transient stays within 10 CPU minutes, faults aim at short benches, and the offset staircase has 121 decisions.
-     - The adc_dc run time in the signoff log (about 2.5 CPU minutes at tt).
+     - adc_model prints converter_cpu_s, the CPU time of its converter transient (about 80 s at each corner). The fault that moves a model figure is caught by the dac_msb_dnl row and not by a converter row.
    * - R10
      - low
      - With 50 fF on fn and fp the integration noise at ff_hot is 320 to 370 uV, above the 300 uV that the SNDR budget assumed.
      - The SNDR budget carries 350 uV. The comparator reaches it with a 2/0.3 um tail, which slows the integration, and 27 fF on fn and fp. The 60 fF of the plan would have raised the energy at tt past its 0.7 pJ target for noise that was already met.
-     - comparator_noise at ff_hot, and later the model_sndr row.
+     - comparator_noise at ff_hot, and the model_sndr row, which takes the noise that comparator_noise's method gives at its corner.
    * - R11
      - low
      - vrefp delivers about the charge that vrefn takes back, so a signed sum of source currents reads the references as zero and hides a static path between them.
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - A noise fault planted in the comparator's first stage cannot fail its row. The extracted noise is 245 to 358 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
      - The comparator fault breaks the technique instead. The control pMOS M12 has its gate on its own drain, in the schematic and the layout alike, so the pair no longer pulls the losing node back and no decision comes. comparator_delay then prints the rest of the half period (C4).
-     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure waits for the model.
+     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure has the last unit of a weight-8 half on the dummy's net, and the dac_msb_dnl row of ``signoff/albite.toml`` catches it.
    * - R13
      - medium
      - With the range at exactly 1.2 V a comparator offset of one sigma clips the +1.2 V input by two codes, and the middle codes sit up to 1.5 LSB from the endpoint line.
@@ -91,12 +91,12 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - adc_model must run the converter transient a second time at each corner, and a logic_flow bench without no_corners would print the same slack three times.
      - Each converter transient stays within 10 CPU minutes, and logic_flow takes no_corners with its reason.
-     - Later: the adc_model and logic_flow benches, listed in ``signoff/pending``. The adc_dc run time is in the sign-off log.
+     - adc_model prints the CPU time of its converter transient at each corner, and logic_flow runs once with no_corners.
    * - R15
      - low
      - code_difference_lsb is an integer, so an input 0.05 LSB from a transition reads one code apart though the model is good.
      - adc_model also prints the largest distance of each transistor code from the model's unrounded value, with a 0.5 LSB target.
-     - Later: adc_model, listed in ``signoff/pending``.
+     - adc_model prints model_distance_lsb, which the model_distance row holds to 0.5 LSB at every corner.
    * - C1
      - medium
      - With 16 units off the sampling node the range was 1.222 V to 1.228 V, so one LSB was 2.39 mV against 2.34 mV.

@@ -119,4 +119,74 @@ reset state                        outputs as in the reset table until tracking 
 clock to ``enable`` at vdd/2       3.11 ns to 3.17 ns
 ================================== =========================================================
 
-The test fails when the library is missing or when ngspice reports an error or cannot load it. The self-checking logic bench, the reset test in Icarus and the place-and-route flow are separate.
+The test fails when the library is missing or when ngspice reports an error or cannot load it. The self-checking logic bench, the reset test in Icarus and the place-and-route flow are described below.
+
+Logic benches
+-------------
+
+Two Icarus Verilog benches check the logic on its own, without ngspice. Each compiles with ``iverilog -g2012`` together with ``rtl/albite_sar.sv``, runs in about a second, and is a command bench of the sign-off configuration.
+
+Self-checking bench
+~~~~~~~~~~~~~~~~~~~
+
+``tb/albite_sar_bench.sv`` closes the loop around the logic with a behavioural DAC and comparator. The DAC follows the equations of the Python model. The top-plate difference is the held input times the sampling gain, plus the attenuation times 1.2 V / 512 times the units switched away from the sampling state on the P side less those on the N side. The comparator decides at each rising edge of ``clk`` while ``enable`` is high and holds its decision otherwise, as the SR latch does.
+
+============================ ===========
+model parameter              value
+============================ ===========
+sampling gain                1.012
+attenuation                  0.985
+comparator offset            +1.3 mV
+decision delay after clk     1.5 ns
+============================ ===========
+
+The expected codes come from a separate reference, a plain successive-approximation loop over the weights of 256 to 2 LSB and the LSB unit with the same gain, attenuation and offset. The bench finds every code transition of the reference by bisection and places each test input at the centre of its code, half an LSB from either transition. It converts all 1024 codes, visited in steps of 389 codes so that consecutive frames differ widely, and the inputs of +1.25 V, -1.25 V, +1.5 V, -1.5 V, +2.0 V and -2.0 V, which must give 1023 and 0. One further conversion is cut by a reset that goes low during its fourth comparison, while ``enable`` is high, and the conversions after it must be right again. That makes 1030 checked conversions.
+
+Outputs change only on falling edges, so the bench judges each cycle a quarter period after its falling edge. It checks the following.
+
+======================================= ==============================================================
+check                                   requirement
+======================================= ==============================================================
+codes                                   each conversion gives the reference's code, and every code
+                                        from 0 to 1023 is converted right at least once
+tracking                                ``sample`` high for 6 cycles, and 16 cycles from one rise to
+                                        the next
+comparisons                             ``enable`` high for 10 rising clock edges, rising as ``sample``
+                                        falls and falling as ``sample`` rises
+clock phase                             ``sample``, ``enable``, ``level_p``, ``level_n`` and ``data``
+                                        change only while ``clk`` is low
+sampling state                          ``sample`` and ``enable`` never high together, and both level
+                                        vectors at 17'h15555 whenever ``sample`` is high
+result                                  one ``valid`` pulse a frame, one cycle long and rising with
+                                        ``sample``, with ``data`` steady while it is high
+reset state                             outputs as in the reset table at every falling edge in reset
+start-up                                no ``valid`` pulse from the frame that the reset cut,
+                                        ``sample`` low for two cycles after release and rising at the
+                                        third falling edge
+unknown outputs                         no output bit x or z after the first reset
+======================================= ==============================================================
+
+Each failed check prints one line with the time, the check, and what was expected and seen. The bench ends with ``failures = N`` and ``conversions = M``. A watchdog counts clock cycles and stops a run that has not finished its plan within the plan's length and four frames, with an error, so a hung frame makes the command exit non-zero. The sign-off row ``logic_bench`` holds the failures to 0.
+
+Reset test
+~~~~~~~~~~
+
+``tb/albite_sar_reset.sv`` shows that the reset defines every output in Icarus, where registers start unknown. Nothing in the logic or the bench initialises them, and the bench stops with an error if any output is known before the first clock edge, since a register that starts known would hide a missing reset. The clock runs throughout, because the reset is synchronous. ``rst_n`` stays low for three falling edges while ``decision`` is x, as the latch is at power-up. After release ``decision`` follows a fixed pseudo-random sequence, and the bench reads all 47 output bits 0.1 ns after each of the next 100 clock edges, which cover the two start-up cycles and three whole frames.
+
+The bench prints ``unknown_outputs = N``, the number of output bits that were x or z at any of those edges, and names each of them. The sign-off row ``logic_reset`` holds it to 0. With the reset of ``data`` removed, the test counts the 10 bits of ``data``.
+
+Icarus takes an unknown condition in an ``if`` statement as false. A step counter left without reset therefore keeps every output at its reset value instead of making it unknown, and this test alone would pass. The self-checking bench catches that case, since tracking never starts after release.
+
+Running the benches
+~~~~~~~~~~~~~~~~~~~
+
+From the project's root, ``signoff sim signoff/albite.toml logic_bench --corner tt`` and ``signoff sim signoff/albite.toml logic_reset --corner tt`` run the two benches. No process corner bears on them, and each runs once. The same commands by hand are as follows.
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/logic_bench.vvp tb/albite_sar_bench.sv rtl/albite_sar.sv
+   vvp -n build/logic_bench.vvp
+   iverilog -g2012 -o build/logic_reset.vvp tb/albite_sar_reset.sv rtl/albite_sar.sv
+   vvp -n build/logic_reset.vvp
+
+The planted fault ``tests/faults/sar_weights_swapped.patch`` transposes the comparisons that set weights 2 and 3. The self-checking bench then finds 512 wrong codes, and the sign-off's fault check requires that it fails the row.

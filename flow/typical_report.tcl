@@ -1,0 +1,31 @@
+read_db $::env(ODB_FILE)
+read_liberty $::env(LIBERTY_FILE)
+
+set ::clock_tree_built 1
+source $::env(SDC_FILE)
+
+define_process_corner -ext_model_index 0 typical
+extract_parasitics -ext_model_file $::env(RC_RULES)
+write_spef $::env(SPEF_FILE)
+read_spef $::env(SPEF_FILE)
+
+# power over the recorded conversions
+read_vcd -scope albite_sar_activity/dut $::env(VCD_FILE)
+report_activity_annotation
+report_power
+set power [lindex [sta::design_power [sta::cmd_scene]] 3]
+
+# cells without fill and taps
+set block [ord::get_db_block]
+set cells 0
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getType] == "CORE"} {
+        incr cells
+    }
+}
+set core [$block getCoreArea]
+set area [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]
+
+puts [format "logic_current_ua = %.1f" [expr {$power / $::env(SUPPLY_V) * 1e6}]]
+puts "logic_cells = $cells"
+puts [format "logic_area_um2 = %.1f" $area]
