@@ -3,7 +3,57 @@ albite datasheet
 
 albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130. It converts a plus or minus 1.2 V differential input about a 0.9 V common mode against references of 0.3 V and 1.5 V, from a 32 MHz clock with 16 cycles a conversion. The analog top (``albite_adc``) holds the two bootstrapped sampling switches, the two capacitive DACs with their drivers, the sub-array switch and the comparator. The SAR logic (``albite_sar``) is synthesisable SystemVerilog and is described in the logic reference.
 
-The comparator is drawn, and its figures come from its extracted layout (capacitance only). The other blocks are simulated from their schematics with junction areas, and the benches of the DAC and the whole converter load the top plates with the extracted comparator. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
+The comparator is drawn, and its figures come from its extracted layout (capacitance only). The other blocks are simulated from their schematics with junction areas, and the benches of the DAC and the whole converter load the top plates with the extracted comparator. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
+
+Features
+--------
+
+- 10 bits at 2 MS/s from a 32 MHz clock, 16 cycles a conversion, six of them tracking.
+- Plus or minus 1.2 V differential full scale about a 0.9 V common mode, with references of 0.3 V and 1.5 V.
+- Bootstrapped nMOS sampling switches and top-plate sampling on binary split-half DACs of 512 MIM units a side, which keep the comparator's common mode constant through the conversion.
+- A sub-array of 12 units per side that samples no input and recovers the full scale that the top-plate parasitics would take.
+- A double-tail dynamic comparator whose cross-coupled pMOS control transistors pull the losing node back to vdd, with an SR latch and a clock gate, drawn and extracted.
+- Synchronous logic of 51 falling-edge registers, placed and routed with the kit's standard cells.
+- SNDR of 60.3 dB to 60.7 dB (ENOB 9.73 to 9.79) over the corners, from the model.
+- 31.0 uA for the analog blocks and 81.6 uA for the logic at 2 MS/s and tt.
+- Supply 1.62 V to 1.98 V, temperature -40 C to 85 C.
+
+Pins
+----
+
+A converter instance is the analog top and the logic, connected as the converter benches connect them. Its pins are the following.
+
+=============== ========= ====== ================================================================
+pin             direction width  function
+=============== ========= ====== ================================================================
+vinp, vinn      input     1      differential input, 0.9 V common mode, plus or minus 1.2 V
+clk             input     1      32 MHz clock to the logic and to the comparator
+rst_n           input     1      synchronous reset, active low, taken on the falling edge
+data            output    10     result, MSB first, new at the falling edge of cycle 9
+valid           output    1      1 for one cycle while ``data`` is new
+vrefp, vrefn    supply    1      references, 1.5 V and 0.3 V
+vdd, vss        supply    1      1.62 V to 1.98 V, ground
+=============== ========= ====== ================================================================
+
+Inside the instance the logic drives ``sample``, ``enable``, ``level_p[16:0]`` and ``level_n[16:0]`` of the analog top and takes the comparator's ``q`` as its ``decision``. These outputs must arrive within 3 ns of the falling clock edge, which the logic's flow constrains.
+
+Conversion frame
+----------------
+
+The comparator evaluates while ``clk`` is high in cycles 0 to 9, and the logic acts on every falling edge. In the diagram a high level is drawn with ``-``, a comparison with ``C`` and a change of the level vectors or of ``data`` with ``x``.
+
+.. code-block:: text
+
+   cycle    15  0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
+   clk      --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
+   sample   --________________________________________------------------------______
+   enable   __----------------------------------------________________________------
+   compare      CC  CC  CC  CC  CC  CC  CC  CC  CC  CC                          CC
+   levels         x   x   x   x   x   x   x   x   x   x                           x
+   valid    __________________________________________----__________________________
+   data                                               x
+
+At the falling edge of cycle n from 0 to 8 the logic takes decision n and switches the next weight. At the falling edge of cycle 9 it takes the last decision, loads ``data``, raises ``valid`` for one cycle, clears ``enable``, returns both DACs to their sampling state and raises ``sample``. The input is tracked for six cycles (187.5 ns) and sampled at the falling edge of cycle 15, half a cycle before comparison 0. ``enable`` changes only while ``clk`` is low, so the comparator's clock gate never cuts a pulse short. After reset the logic holds ``sample`` low for two cycles so that the bootstrap capacitors charge, then starts with a tracking phase, and the first conversion after reset is valid.
 
 Operating conditions
 --------------------
@@ -21,6 +71,8 @@ The references stay at 0.3 V and 1.5 V and the input common mode at 0.9 V at eve
 
 Analog top ports
 ----------------
+
+The analog top is a SPICE subcircuit whose ports are these.
 
 ================= ========= =====================================================================
 port              direction function
@@ -53,6 +105,9 @@ Sampling switch
 Comparator
    A double-tail dynamic comparator. The first stage's cross-coupled ``pfet_01v8_lvt`` control transistors pull the losing node back to vdd, and ``nfet_01v8_lvt`` switches under the 12/0.5 um input pair cut the path that they would otherwise open. A NOR SR latch holds the decision. The clock is gated with ``enable`` inside the cell. The layout is described below.
 
+Logic
+   Every register takes the falling edge of ``clk``, and every output comes straight from a register, so the outputs change once per cycle and only while the clock is low. A 4-bit counter walks the frame, and each decision is held in the level vectors themselves, from which the result is read. The logic is placed and routed with the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow, as the logic reference describes.
+
 Electrical characteristics
 --------------------------
 
@@ -72,11 +127,41 @@ largest DAC half settled to 1/4 LSB                       2.0 ns         2.8 ns 
 sub-array join after the sampling switch is off           1.67 ns        2.44 ns        1.39 ns        schematic  dac_dnl
 five DC codes against their endpoint line                 0.50 LSB       0.00 LSB       0.75 LSB       schematic  adc_dc
 mean current from vdd, vrefp and vrefn                    31.0 uA        33.1 uA        40.8 uA        schematic  adc_dc
+model codes against the transistor codes, five inputs     1 LSB          1 LSB          1 LSB          model      adc_model
+model's unrounded code outside the transistor code        0.08 LSB       0.23 LSB       0.38 LSB       model      adc_model
+SNDR at -0.5 dBFS                                         60.5 dB        60.7 dB        60.3 dB        model      adc_model
+ENOB                                                      9.75           9.79           9.73           model      adc_model
+largest INL, one mismatch draw                            0.10 LSB       0.07 LSB       0.04 LSB       model      adc_model
+largest DNL, one mismatch draw                            0.10 LSB       0.06 LSB       0.04 LSB       model      adc_model
+logic current at 32 MHz                                   81.6 uA                                      flow       logic_flow
 ========================================================= ============== ============== ============== ========== =================
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The transient that sets the operating point ties fn to fp through 1 ohm, so that they fall together as in a balanced comparator, and reads the level where the common fall ends. The first stage is then held at the midpoint of its fall, and the output density is referred to the input through the gain from v(inp) - v(inn) and integrated over 1/(2 t_int), with t_int taken from that transient. The specification sets the energy per decision at the typical corner only, so the figures at ss_cold and ff_hot come from ``signoff sim signoff/albite.toml comparator_energy --corner CORNER`` on the same revision. At ff_hot the energy is higher, because both low-threshold control pMOS conduct while fn and fp are still balanced.
 
 The decision time meets its 3 ns limit at every corner, but misses the design target of 1.5 ns, half the limit, at ss_cold and ff_hot. The drawn wiring adds about 14 fF to each of fn and fp, and a wider tail that would recover the time would raise the noise at ff_hot past its target. The miss is listed in ``signoff/pending``.
+
+Linearity and noise
+-------------------
+
+The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_model.py``, because a transistor record of thousands of conversions does not fit in the check. The model samples the differential input with the simulated sampling gain and offset and adds the sampled kT/C noise. At each of the ten comparisons it compares the top-plate difference, less the comparator's offset and plus a Gaussian draw of its noise, against zero, and then steps the difference down by the simulated step of the next weight after a 1 or up by its step after a 0. The adc_model bench simulates these parameters at each corner and then runs the model. The sampling gain and every weight's step in both directions come from a DAC deck that samples plus and minus 1 V and takes each weight's decision in turn, the comparator's offset from a staircase of 0.1 mV steps on the extracted comparator, and its noise by the method of comparator_noise. The unit mismatch is the kit's MIM coefficient over the root of the unit's area, 0.225% at 2.09 um by 2.09 um, drawn for every unit with a fixed seed. The comparator's offset moves every transition alike, so the model takes its nominal value and the offset sigma does not enter the SNDR.
+
+============================================= ============== ============== ==============
+parameter, simulated by adc_model             tt             ss_cold        ff_hot
+============================================= ============== ============== ==============
+sampling gain, top-plate difference per volt  0.9727         0.9737         0.9714
+step of weight 8 after a decision of 1        590.01 mV      591.86 mV      587.54 mV
+comparator offset, extracted                  -0.05 mV       -0.05 mV       -0.05 mV
+comparator noise, estimated from .noise       305 uV         245 uV         358 uV
+sampled kT/C noise on the difference          41 uV          33 uV          49 uV
+============================================= ============== ============== ==============
+
+The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.08 LSB, 0.23 LSB and 0.38 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. The converter transient of each corner takes about 80 s of CPU time.
+
+The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 dBFS with 1193 cycles, with noise and one fixed-seed draw of the unit mismatch, and without a window. The INL and DNL are those of the same draw, against the line through the first and last transitions. The plots show the record's spectrum and the draw's linearity at tt, and are drawn by ``doc/plots.py`` from the adc_model run.
+
+.. image:: model_spectrum_tt.png
+
+.. image:: model_linearity_tt.png
 
 Transfer and gain
 -----------------
@@ -114,9 +199,45 @@ wiring capacitance on fn and on fp             14.3 fF each
 Power
 -----
 
-At 2 MS/s and tt the analog blocks draw 31.0 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude. The vdd share is 9.5 uA and each reference carries about 10.8 uA. The logic is co-simulated in these runs, so its current is not included. About 51 registers at 32 MHz are expected to add about 40 uA, and the figure will come from the flow's power report once the flow is built.
+At 2 MS/s and tt the analog blocks draw 31.0 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). The logic's current comes from the flow's power report at tt with the activity of real conversions (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of adc_dc does not draw from any source.
+
+=============================== ============ ============ ===========================================
+source                          current      power        run
+=============================== ============ ============ ===========================================
+vdd, analog blocks              9.5 uA       17.1 uW      adc_dc at tt, schematic
+vrefp                           10.8 uA      16.1 uW      adc_dc at tt, schematic
+vrefn, returned                 10.8 uA                   adc_dc at tt, schematic
+vdd, logic                      81.6 uA      146.9 uW     logic_flow, power report at tt
+total                           112.6 uA     180.1 uW
+=============================== ============ ============ ===========================================
+
+The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. With the model's ENOB of 9.75 at tt the Walden figure of merit, the power over 2 to the ENOB times the sample rate, is 105 fJ per conversion step for the whole converter and 19 fJ for the analog blocks alone. The logic takes more than four fifths of the power. Half of its 147 uW is the registers' own clock power at 32 MHz, and the design target of 40 uA for the logic is missed, as listed below.
+
+Logic implementation
+--------------------
+
+The stock OpenROAD flow places and routes the logic on sky130hd with the kit's slow and fast Liberty, a derate of 5% and the real loads of its outputs. The run of logic_flow prints these figures.
+
+================================================== ============= =============
+figure                                             slow corner   fast corner
+================================================== ============= =============
+worst setup slack                                  0.403 ns      2.107 ns
+worst hold slack                                   0.657 ns      0.199 ns
+latest output to the analog top, after the edge    2.597 ns      0.893 ns
+================================================== ============= =============
+
+The detailed router leaves no violation. The block holds 333 cells in a core of 5886 um2. The slow corner is the kit's ss Liberty at 1.60 V and -40 C and the fast corner its ff Liberty at 1.95 V and -40 C, each timed alone with the matching extraction rules. The outputs to the analog top arrive within the 3 ns that the DAC's settling budget allows at both corners.
 
 Power-up
 --------
 
 adc_dc starts every corner from unpowered supplies, which ramp to their values in 100 ns. The logic is reset while the supplies settle and then holds ``sample`` low for two cycles so that the bootstrap capacitors charge before the first track. The first conversion after reset is valid. While the supply ramps, the source junction of the bootstrap switch's top-side pMOS conducts into its own well by up to 0.95 V, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp and is listed in ``signoff/pending``.
+
+Open items
+----------
+
+Every row of the specification is met, the stretch row of 58 dB SNDR on the model included. These design targets and one condition during power-up stay open, and ``signoff/pending`` lists them.
+
+- The comparator's decision time misses its design target of 1.5 ns at ss_cold (1.77 ns) and ff_hot (1.52 ns), against the specification's 3 ns limit, which it meets.
+- The logic draws 81.6 uA at 32 MHz against a design target of 40 uA. Clock gating of the registers that are idle in a cycle would take back most of the registers' share.
+- While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by up to 0.95 V.

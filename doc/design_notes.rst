@@ -149,3 +149,42 @@ Range at its lower bound with the drawn comparator
 
 Join measured against a parameter
    The first join measurement in dac_dnl compared the join gate with ``{vdd/2}`` inside the control block, where parameters are not substituted, so the measure found nothing and the run gave no figure. The threshold is now half of the supply vector taken from the run.
+
+Converter model
+---------------
+
+Guard that could never act
+   The first unrounded code refused any converter whose transitions were out of order, so a short weight stopped the model bench outright. A code that the successive approximation gives always lies between its own two transitions, even where a short weight leaves other codes missing. The unrounded code now takes the code from the model's own conversion and interpolates between that code's transitions, and the faulted DAC runs through the bench.
+
+Logic benches
+-------------
+
+Unknown test of a concatenation
+   In Icarus 13, ``$isunknown`` of a concatenation written in a procedural statement returned 1 with every bit known, and the bench reported unknown outputs and wrong code counts. The checks now read a continuous-assignment net of the outputs.
+
+Initialiser of a static variable
+   ``int expected = queue.pop_front();`` inside an ``always`` block declares a static variable, whose initialiser ran once at time 0 on an empty queue. The variables are now declared without initialisers.
+
+Packed-array parameter in the planted fault
+   The first logic fault held its weight table in a packed-array localparam, which Icarus refuses. A fault that stops the compiler is not a fault that the bench catches, so the table is now a 32-bit constant read with a part-select.
+
+A stuck valid hung the bench
+   The bench ended when its queue of expected codes was empty, so a logic whose valid never fell ran into the watchdog. It now ends when its plan of inputs is used up and counts every missing conversion as a failure.
+
+Logic flow
+----------
+
+Thin setup margin on the outputs
+   Buffers of buf_2 drove the 114 fF output loads, and the setup slack at the slow corner was only 0.169 ns with the kit's max RC rules, which the flow's own extraction does not use. The flow now repairs setup to 0.4 ns.
+
+Clock tree power
+   The flow's default tree of clkbuf_16 drew 53 uW of the logic's 191 uW. The tree is now built from clkbuf_2 and clkbuf_4, and the logic's current fell from 106.3 uA to 93.8 uA.
+
+A clock inverter beside every register
+   Synthesis mapped the falling-edge registers to rising-edge flip-flops behind one clock inverter, and the flow's clock repair cloned that inverter beside each of the 51 registers. The rising-edge flip-flops are now excluded, so synthesis takes the kit's falling-edge flip-flop with its reset tied off, and the current fell to 81.6 uA.
+
+Slack read in seconds
+   ``sta::worst_slack_cmd`` returns seconds, so every slack printed as 0.000. The timing script now uses ``sta::worst_slack``.
+
+No arrival property on a path
+   OpenROAD has no arrival property on a timing path, and asking a path for its endpoint clock pin crashed it. The latest output is now the 3 ns budget less the worst slack on the outputs to the analog top.

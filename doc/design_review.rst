@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - About 51 registers at 32 MHz draw about 42 uA, more than any analog block and absent from the transistor figure, and would keep drawing it in the lower-power mode.
      - A logic line in the current budget, the flow's power report in the datasheet, and a gated logic clock for the lower-power speed.
-     - logic_flow prints the logic's mean current at 32 MHz from the flow's power report, and the datasheet adds it to the analog current.
+     - logic_flow prints the logic's mean current at 32 MHz from the flow's power report, 81.6 uA at tt with falling-edge flip-flops and the real output loads, and the datasheet adds it to the analog current. It misses the 40 uA target, which stays in ``signoff/pending``.
    * - R9
      - medium
      - adc_dc and adc_model each run the whole converter at three corners, and a planted fault on a converter row would add three more runs.
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - Nothing bounds when the routed logic sets the DAC. A path of 5.5 ns at the slow corner leaves the DAC about 10 ns, where its error passes 1/2 LSB, and the co-simulated logic in adc_dc had no delay at all.
      - The co-simulated outputs arrive 3 ns after each falling edge in adc_dc, and the DAC must settle within 12 ns. The flow will constrain level_p, level_n and enable to arrive within 3 ns of the falling edge, clock tree included.
-     - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. Later: the flow's output constraint, listed in ``signoff/pending``.
+     - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. The flow's constraints hold level_p, level_n, enable and sample to 3 ns after the falling edge with the tree included, and the routed outputs arrive by 2.597 ns at the slow corner (logic_flow, setup slack rows).
    * - R12
      - medium
      - A noise fault planted in the comparator's first stage cannot fail its row. The extracted noise is 245 to 358 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
      - The comparator fault breaks the technique instead. The control pMOS M12 has its gate on its own drain, in the schematic and the layout alike, so the pair no longer pulls the losing node back and no decision comes. comparator_delay then prints the rest of the half period (C4).
-     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure has the last unit of a weight-8 half on the dummy's net, and the dac_msb_dnl row of ``signoff/albite.toml`` catches it.
+     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure puts the last unit of weight 8's upper half on the dummy's net, and the dac_msb_dnl row of ``signoff/albite.toml`` catches it with a mid-scale DNL of -2 LSB at tt. On a copy with the fault, adc_model at tt gives an SNDR of 56.4 dB against 60.5 dB, an ENOB of 9.08 against 9.75, and INL and DNL of 0.92 and 0.94 LSB against 0.10 and 0.10 LSB, while the model still follows the transistor codes within 0.08 LSB.
    * - R13
      - medium
      - With the range at exactly 1.2 V a comparator offset of one sigma clips the +1.2 V input by two codes, and the middle codes sit up to 1.5 LSB from the endpoint line.

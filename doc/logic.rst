@@ -190,3 +190,73 @@ From the project's root, ``signoff sim signoff/albite.toml logic_bench --corner 
    vvp -n build/logic_reset.vvp
 
 The planted fault ``tests/faults/sar_weights_swapped.patch`` transposes the comparisons that set weights 2 and 3. The self-checking bench then finds 512 wrong codes, and the sign-off's fault check requires that it fails the row.
+
+Place and route
+---------------
+
+The logic goes through the stock OpenROAD-flow-scripts flow on the sky130hd platform. ``flow/config.mk`` is its design configuration and ``flow/albite_sar.sdc`` its constraints. ``flow/run.sh`` runs the flow, times the routed block at each corner alone, records the switching activity of real conversions and prints the figures. The sign-off bench ``logic_flow`` runs it once in its own folder, and by hand it works in ``build/logic_flow``. It takes about 90 s on two cores.
+
+============================== ===================================== ==============================================================
+setting                        value                                 reason
+============================== ===================================== ==============================================================
+SYNTH_HDL_FRONTEND             slang                                 SystemVerilog source
+CORE_UTILIZATION               40, aspect ratio 1, margin 2 um
+OR_SEED                        1                                     the flow's only seed, so every run gives the same layout
+CORNERS                        slow fast                             setup and hold are repaired at both corners
+SLOW_LIB_FILES                 sky130_fd_sc_hd__ss_n40C_1v60         the cold ss file gives later outputs than the hot one
+FAST_LIB_FILES                 sky130_fd_sc_hd__ff_n40C_1v95         the cold ff file gives less hold slack than the hot one
+HOLD_SLACK_MARGIN              0.1 ns                                covers the 30 mV from the file's 1.95 V to 1.98 V
+SETUP_SLACK_MARGIN             0.4 ns                                margin against the kit's max RC rules, which the flow's own
+                                                                     extraction does not use
+CTS_BUF_LIST                   clkbuf_2, clkbuf_4                    the default tree of clkbuf_16 drew 12.5 uA more
+DONT_USE_CELLS                 adds dfxtp and dfxbp                  synthesis takes the falling-edge dfrtn with its reset tied off,
+                                                                     and no clock inverter is cloned beside each register
+============================== ===================================== ==============================================================
+
+The clock ``clk`` has a period of 31.25 ns, and the clock is propagated once the tree is built. The outputs to the analog top have an output delay of the period less 3 ns from the falling edge, so their slack is what is left of the 3 ns that the DAC settling budget allows, with the tree included. Every delay carries a derate of 0.95 early and 1.05 late.
+
+================================= ========== ========== ======== ==================================================
+port                              edge       max (ns)   min (ns) origin
+================================= ========== ========== ======== ==================================================
+decision                          rising     3.0        0        comparator latch, settled within the comparator's
+                                                                 decision-time limit
+rst_n                             falling    15.625     0        microcontroller, half a period
+data, valid                       falling    15.625     0        microcontroller, half a period
+level_p, level_n, enable, sample  falling    28.25      0        analog top, 3 ns after the falling edge
+================================= ========== ========== ======== ==================================================
+
+Each output drives its real load. An input's capacitance is the charge it draws over a 0 to 1.8 V step of 100 ps in ngspice at tt, divided by 1.8 V: 6.4 fF for a driver, 15.3 fF for a bootstrap switch, 4.1 fF for the sub-array switch and 4.1 fF for the comparator's ``enable``. Every output to the analog top also runs 0.5 mm across the DAC at the 0.215 fF/um of met3, the platform's most capacitive routing layer, which adds 107.5 fF.
+
+=============================== ============================================================= ==========
+ports                           load                                                          fF
+=============================== ============================================================= ==========
+level_p, level_n [16:15]        16 drivers and the wire                                       209.9
+level_p, level_n [14:13]        8 drivers and the wire                                        158.7
+level_p, level_n [12:11]        4 drivers and the wire                                        133.1
+level_p, level_n [10:9]         2 drivers and the wire                                        120.3
+level_p, level_n [8:0]          1 driver and the wire                                         113.9
+sample                          two bootstrap switches, the sub-array switch and the wire     142.2
+enable                          the comparator's clock gate and the wire                      111.6
+data, valid                     a microcontroller input and its wire                          10
+=============================== ============================================================= ==========
+
+Each corner is timed alone in its own OpenROAD session, with its own Liberty file, the SDC, and parasitics that OpenRCX extracts from the routed block with the kit's rules (max for the slow corner, min for the fast one). The supply current is OpenROAD's power report at the typical Liberty and 1.8 V with the nominal rules, divided by 1.8 V. Its activity comes from ``flow/albite_sar_activity.sv``, which runs the routed netlist in Icarus with the kit's cell models for 16 conversions of a sine and checks each code. The cell models delay only the registers, so the recording holds no glitches and the current is a lower bound.
+
+The run of ``signoff sim signoff/albite.toml logic_flow --corner tt`` on this revision prints the following.
+
+============================= ========= ====================================================
+figure                        value     requirement
+============================= ========= ====================================================
+route_violations              0         0
+setup_slack_slow_ns           0.403     at least 0
+hold_slack_slow_ns            0.657     at least 0
+setup_slack_fast_ns           2.107     at least 0
+hold_slack_fast_ns            0.199     at least 0
+output_arrival_slow_ns        2.597     at most 3, after the falling edge at ``clk``
+output_arrival_fast_ns        0.893     at most 3, after the falling edge at ``clk``
+logic_current_ua              81.6
+logic_cells                   333
+logic_area_um2                5886
+============================= ========= ====================================================
+
+The latest output is a level bit of weight 8 at the slow corner, and the clock reaches the registers 0.83 ns after the port there. The cell count leaves out fill and tap cells and holds the 51 falling-edge registers with a tie cell each for their unused reset, and the area is that of the core. Of the 147 uW, the registers take 74 uW, the logic and its output loads 45 uW and the clock tree 29 uW. The design target of 40 uA is missed, as ``signoff/pending`` records, and only clock gating of the registers that are idle in a cycle would take back most of the registers' share.

@@ -34,16 +34,22 @@ The comparator's figures come from its extracted layout (capacitance only). The 
 | five DC codes against their endpoint line | 1 LSB at tt, 2 LSB | 0.50 LSB | 0.00 LSB | 0.75 LSB | schematic | adc_dc |
 | current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 31.0 uA | 33.1 uA | 40.8 uA | schematic | adc_dc |
 | -1.5 V, +1.5 V and then 0.7 mV converted | 0, 1023, 512 | 0, 1023, 512 | | | schematic | adc_overrange |
-| model codes against transistor codes | 1 LSB | not built | | | | adc_model |
-| SNDR of the model (stretch) | 58 dB min | not built | | | | adc_model |
+| model codes against transistor codes, five inputs | 1 LSB max | 1 LSB | 1 LSB | 1 LSB | model | adc_model |
+| model's unrounded code outside the transistor code | 0.5 LSB max | 0.08 LSB | 0.23 LSB | 0.38 LSB | model | adc_model |
+| SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.5 dB | 60.7 dB | 60.3 dB | model | adc_model |
+| ENOB, largest INL and DNL of one mismatch draw | | 9.75, 0.10 LSB, 0.10 LSB | 9.79, 0.07 LSB, 0.06 LSB | 9.73, 0.04 LSB, 0.04 LSB | model | adc_model |
+| failed checks of the self-checking logic bench, 1030 conversions | 0 | 0 | | | RTL | logic_bench |
+| logic outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic_reset |
+| router violations, setup and hold slack at the slow and fast corners | 0, 0 ns min | 0; 0.403, 0.657, 2.107, 0.199 ns | | | routed logic | logic_flow |
+| logic current at 32 MHz | | 81.6 uA | | | routed logic | logic_flow |
 
-The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, as `signoff/pending` records. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 5, 258, 512, 765 and 1019. The 0.50 LSB at tt is the truncation of the five codes against their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated.
+The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, and the logic's 81.6 uA misses its design target of 40 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 5, 258, 512, 765 and 1019. The 0.50 LSB at tt is the truncation of the five codes against their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 112.6 uA and 180 uW at tt, a Walden figure of merit of 105 fJ per conversion step at the model's ENOB.
 
-The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
+The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. `signoff run signoff/albite.toml` also plants two faults: the last unit of a weight-8 half on the dummy's net, which the DAC's mid-scale DNL row catches, and two weights switched in the wrong order in the logic, which the logic bench catches. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
 
 ## Requirements
 
-The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, xschem, Magic, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
+The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
 
 ## Use
 
@@ -63,6 +69,9 @@ bash .ci/run
 | cells | xschem leaf cells: comparator, bootstrapped switch, bottom-plate driver, sub-array switch |
 | spice | the DAC, written by `albite_cdac.py` beside it, and the analog top |
 | rtl | the SAR logic and its co-simulation wrapper |
+| tb | the logic's self-checking bench and its reset test |
+| flow | the OpenROAD flow configuration, constraints and run script of the logic |
+| model | the Python model of the converter |
 | benches | ngspice decks of the specification's rows and their measurement scripts |
 | layout | the Magic script that draws the comparator |
 | signoff | the sign-off configuration, the locked limits and the pending list |
