@@ -57,9 +57,6 @@ spice/albite_cdac.spice: spice/albite_cdac.py
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# configurations that must be signed off whole, with nothing pending
-SIGNED_CONFIGS := signoff/albite_comparator.toml
-
 converter: all
 	signoff sim signoff/albite.toml adc_dc --corner tt
 	@grep -E '^(input_mv|code) ' build/signoff/albite.sim.adc_dc/spec/adc_dc/tt/post.log
@@ -71,15 +68,13 @@ crossings: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration runs whole, and a verdict other than PASS or OPEN fails the check.
+# Each configuration runs whole and must be signed off, so a verdict other than PASS fails the check.
 signoff: all
 	@set -o pipefail; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
 		signoff run $$config 2>&1 | tee $$log || status=1; \
-		verdicts='PASS|OPEN'; \
-		case " $(SIGNED_CONFIGS) " in *" $$config "*) verdicts=PASS;; esac; \
-		tail -n 1 $$log | grep -Eq "^SIGNOFF ($$verdicts) " || status=1; \
+		tail -n 1 $$log | grep -q '^SIGNOFF PASS ' || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status

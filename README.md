@@ -19,7 +19,7 @@ Each DAC keeps weights 3 and 1, its LSB unit and its dummy (12 units) on a sub-a
 
 ## Results
 
-The comparator's figures come from its extracted layout (capacitance only). The other blocks are simulated from their schematics with junction areas, and the converter benches (dac_dnl, adc_dc, adc_overrange) load the DAC with the extracted comparator. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
+The comparator's figures come from its extracted layout (capacitance only). The other blocks are simulated from their schematics with junction areas, and the converter benches (dac_dnl, adc_dc, adc_overrange and adc_model) load the DAC with the extracted comparator. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
 
 | figure | specification | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of ext
 
 ## Requirements
 
-The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
+The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. Both configurations in `signoff/` give SIGNOFF PASS on this revision, and the check fails on any other verdict. The rows left in `signoff/pending` are design targets and a power-up condition, which no row of the specification judges. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
 
 ## Use
 
