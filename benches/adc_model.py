@@ -72,7 +72,9 @@ def simulate(name, deck, folder, header, netlist):
     text = (run / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {run / 'run.log'}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    # A measure that fails keeps its last value, so a failure anywhere voids the run.
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*error\b", line, re.IGNORECASE) or line.rstrip().endswith("failed!")]
     if errors:
         raise BenchError(f"{name}: {errors[0].strip()}")
     return read_figures(text, name), cpu, run

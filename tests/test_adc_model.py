@@ -87,5 +87,8 @@ def test_simulate_reads_figures_and_fails_on_error(tmp_path):
     assert cpu >= 0
     with pytest.raises(adc_model.BenchError):
         adc_model.simulate("bad", CASES / "unknown_cell.sp", tmp_path, header, netlist)
+    # the second measure fails and the first one's value would be printed in its place
+    with pytest.raises(adc_model.BenchError):
+        adc_model.simulate("stale", CASES / "measure_past_end.sp", tmp_path, header, netlist)
     with pytest.raises(adc_model.BenchError):
         adc_model.need(figures, "offset_mv", "one_figure")
