@@ -50,9 +50,9 @@ build/layout/albite_comparator.gds: layout/albite_comparator.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
 
-cdac: spice/albite_cdac.spice
+cdac: spice/albite_cdac.spice spice/albite_cdac_array.spice
 
-spice/albite_cdac.spice: spice/albite_cdac.py
+spice/albite_cdac.spice spice/albite_cdac_array.spice &: spice/albite_cdac.py
 	$(PYTHON) $<
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
