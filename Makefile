@@ -42,9 +42,11 @@ build/cosim/albite_sar_cosim.so: $(COSIM_SOURCES)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/albite_comparator.gds
+LAYOUTS := albite_comparator albite_cdac_array
 
-build/layout/albite_comparator.gds: layout/albite_comparator.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null

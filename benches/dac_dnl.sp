@@ -114,6 +114,10 @@ xadc vinp vinn clk sample enable
 save v(xadc.top_p) v(xadc.top_n) v(vrefp_source) v(vrefn_source) v(vinp) v(vinn)
 + v(xadc.xswitch_p.gate) v(xadc.xsubarray.join) v(vdd_source)
 tran 0.05n 330n 0 0.2n
+
+* A window past the end of the run averages to 0 with no error. The run must reach beyond the
+* last window, or this measure fails and voids the run.
+meas tran supply_after_windows find v(vdd_source) at=329.5n
 let difference = v(xadc.top_p) - v(xadc.top_n)
 let span_nominal = 2 * (v(vrefp_source) - v(vrefn_source)) * 1022 / 1024
 
@@ -159,6 +163,7 @@ echo "dac_gain = $&dac_gain"
 echo "input_attenuation = $&input_attenuation"
 echo "input_range_v = $&input_range_v"
 echo "settle_ns = $&settle_ns"
+echo "supply_after_windows_v = $&supply_after_windows"
 .endc
 
 .end

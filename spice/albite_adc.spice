@@ -29,8 +29,13 @@ xsubarray top_p top_n sub_p sub_n sample vdd vss albite_subarray_switch
 
 xcomparator top_p top_n clk enable q vdd vss albite_comparator
 
-* estimated top-plate wiring, about 500 um of metal 4 across the array and to the comparator
-cwire_p top_p vss 30f
-cwire_n top_n vss 30f
+* Routes that no drawn cell holds, at 0.08 fF/um. The arrays sit above and below the comparator,
+* mirrored, with their drivers and sub-array ports facing it. The top plate crosses its array on
+* metal 5 over its own straps and reaches the comparator, the switch's drain and the join, about
+* 100 um, and the sub-array leaves the array's centre between the drivers, about 30 um.
+croute_top_p top_p vss 8f
+croute_top_n top_n vss 8f
+croute_sub_p sub_p vss 3f
+croute_sub_n sub_n vss 3f
 
 .ends

@@ -3,15 +3,15 @@ from pathlib import Path
 UNIT = "sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 MF=1"
 UNITS_PER_DRIVER = 8
 
-# Weights 3 and 1, the LSB unit and the dummy (12 units) sit on the sub-array, whose top
-# plate is kept off the input while sampling and joined to the main top plate after it.
-# Twelve units off the sampling node hold the input range between 1.207 V and 1.220 V at
-# every corner with the drawn comparator's input load, which leaves room beyond 1.2 V for
-# the comparator's offset.
-SUB_ARRAY_WEIGHTS = (3, 1)
+# Weights 3, 2 and 1, the LSB unit and the dummy (16 units, the two centre columns of the
+# drawn array) sit on the sub-array, whose top plate is kept off the input while sampling and
+# joined to the main top plate after it. Sixteen units off the sampling node hold the input
+# range between 1.207 V and 1.220 V at every corner with the array's extracted wiring and the
+# comparator's input load, which leaves room beyond 1.2 V for the comparator's offset.
+SUB_ARRAY_WEIGHTS = (3, 2, 1)
 
 # dummy units around the array, both plates on vss, as drawn
-RING_UNITS = 100
+RING_UNITS = 148
 
 
 def halves():
