@@ -25,7 +25,9 @@ venable enable_source 0 0
 renable enable_source enable 50
 
 * bootstrap capacitors charge for 60 ns, then two samples of 100 ns tracking
-vsample sample_source 0 pwl(0 0 60n 0 61n {vdd} 160n {vdd} 161n 0 360n 0 361n {vdd} 460n {vdd} 461n 0)
+* sample switches in 0.2 ns, as the logic's outputs do in the converter benches, because at ss_cold
+* the sampled offset follows the edge (0.96 mV with 1 ns edges, 0.72 mV with 0.2 ns)
+vsample sample_source 0 pwl(0 0 60n 0 60.2n {vdd} 160n {vdd} 160.2n 0 360n 0 360.2n {vdd} 460n {vdd} 460.2n 0)
 rsample sample_source sample 50
 
 * After the first sample every weight from 8 down to 1 and then the lsb unit takes a decision of 1,
@@ -115,6 +117,10 @@ xunit unit_plate 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 MF=1
 set num_threads=1
 save v(xadc.top_p) v(xadc.top_n) v(vinp) v(vinn) i(vunit)
 tran 0.05n 660n 0 0.2n
+
+* A window past the end of the run averages to 0 with no error. The run must reach beyond the
+* last window, or this measure fails and the bench with it.
+meas tran input_after_windows find v(vinp) at=659.5n
 let difference = v(xadc.top_p) - v(xadc.top_n)
 let input_difference = v(vinp) - v(vinn)
 
@@ -145,6 +151,7 @@ end
 meas tran unit_current avg i(vunit) from=12n to=18n
 let unit_f = abs(unit_current) * 10n
 echo "unit_f = $&unit_f"
+echo "input_after_windows_v = $&input_after_windows"
 .endc
 
 .end

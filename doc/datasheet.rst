@@ -3,7 +3,7 @@ albite datasheet
 
 albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130. It converts a plus or minus 1.2 V differential input about a 0.9 V common mode against references of 0.3 V and 1.5 V, from a 32 MHz clock with 16 cycles a conversion. A second speed of 250 kS/s, selected by the ``slow`` pin, follows each conversion with seven idle frames, so the converter draws a fraction of its current. The analog top (``albite_adc``) holds the two bootstrapped sampling switches, the two capacitive DACs with their drivers, the sub-array switch and the comparator. The SAR logic (``albite_sar``) is synthesisable SystemVerilog and is described in the logic reference.
 
-The comparator is drawn, and its figures come from its extracted layout (capacitance only). The other blocks are simulated from their schematics with junction areas, and the benches of the DAC and the whole converter load the top plates with the extracted comparator. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
+The comparator and the capacitor array are drawn, and every bench simulates their extracted layouts (capacitance only). The sampling switches, the drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top adds estimated loads for the routes that no drawn cell holds. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
 
 Features
 --------
@@ -11,7 +11,8 @@ Features
 - 10 bits at 2 MS/s from a 32 MHz clock, 16 cycles a conversion, six of them tracking.
 - Plus or minus 1.2 V differential full scale about a 0.9 V common mode, with references of 0.3 V and 1.5 V.
 - Bootstrapped nMOS sampling switches and top-plate sampling on binary split-half DACs of 512 MIM units a side, which keep the comparator's common mode constant through the conversion.
-- A sub-array of 12 units per side that samples no input and recovers the full scale that the top-plate parasitics would take.
+- A sub-array of 16 units per side that samples no input and recovers the full scale that the top-plate parasitics would take.
+- A capacitor array drawn in Magic, 271 um by 37 um a side, with every unit's wiring equal and the largest weights interleaved across its width.
 - A double-tail dynamic comparator whose cross-coupled pMOS control transistors pull the losing node back to vdd, with an SR latch and a clock gate, drawn and extracted.
 - Synchronous logic of 56 falling-edge registers, 51 of them behind 11 integrated clock gates, placed and routed with the kit's standard cells.
 - A second speed of 250 kS/s from the same clock, whose codes equal those at 2 MS/s.
@@ -112,10 +113,10 @@ Design
 ------
 
 Capacitive DAC
-   Each side has 512 units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 and weight 2 (500 units) sit on the main top plate. Weights 3 and 1, the LSB unit and a dummy on vrefn (12 units) sit on a sub-array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half.
+   Each side has 512 units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 (496 units) sit on the main top plate. Weights 3, 2 and 1, the LSB unit and a dummy on vrefn (16 units) sit on a sub-array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half. The array is drawn and described below.
 
 Sub-array switch
-   While ``sample`` is high the two sub-array top plates are shorted together, so they hold no differential charge. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.4 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 500 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 500 plus the parasitics in units.
+   While ``sample`` is high the two sub-array top plates are shorted together, so they hold no differential charge. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.4 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
 
 Sampling switch
    A bootstrapped ``nfet_g5v0d10v5`` with a 0.58 pF MIM bootstrap capacitor. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
@@ -217,6 +218,30 @@ wiring capacitance on fn and on fp             14.3 fF each
 ``signoff run signoff/albite_comparator.toml`` signs the layout off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match, and the decision time on the extraction at every corner. The same run plants a cross-quad finger wired to the wrong input, which LVS catches, and a control pMOS with its gate on its own drain, which stops the decision and fails the decision time. The per-net capacitances come from ``signoff extract signoff/albite_comparator.toml``. The picture is drawn by ``doc/layout_png.py``.
 
 .. image:: comparator_layout.png
+
+Capacitor array layout
+----------------------
+
+``layout/albite_cdac_array.tcl`` draws one side's array in Magic with the kit's MIM generator and its own wiring, and ``make layout`` writes it to ``build/layout/albite_cdac_array.gds``. The units sit on a pitch of 4.13 um by 3.57 um in 64 columns of 8 rows, inside a ring of 148 dummy units whose plates are tied to vss. The pitch is set by the spacing of different bottom plates and of a MIM to another plate's metal 3. Each octet fills one column, so its eight units cancel a vertical gradient by themselves. The columns of weights 8 to 4 are interleaved across the width, and the right half mirrors the left, so a horizontal gradient cancels in every weight to first order. The two centre columns hold the sub-array (weights 3, 2 and 1, the LSB unit and the dummy), with the halves of each smaller weight side by side.
+
+Each unit's bottom plate joins its group's metal 1 track under a metal 2 sheet of its own, and every bottom-plate port leaves by the bottom edge. The top plate is a metal 4 mesh over the 62 octet columns, a strap over each column, a wire in every gap beside the top plates and a rung in every row gap, and it joins a bus 3 um above the ring. The sub-array's straps meet on the centre line and leave by the bottom edge between the bottom-plate tracks. No top-plate wire crosses another net's bottom-plate wire, and every unit cell is drawn alike, so every unit carries the same wiring to its own bottom plate and the ratios hold. The P and N arrays are meant to be placed as mirror images about the comparator's axis.
+
+============================================================ =================
+figure                                                       value
+============================================================ =================
+size                                                         271.4 um x 37.3 um
+area                                                         10131 um2
+extracted wiring capacitance, all nets                       1323 fF
+wiring from each unit's top plate to its own bottom plate    0.956 fF, all within 0.005 fF
+top to vss and the substrate                                 70.8 fF
+sub to vss and the substrate                                 1.6 fF
+top to sub                                                   0.45 fF
+largest coupling from top or sub to another net's bottom     0.019 fF
+============================================================ =================
+
+The area and wiring come from ``signoff run signoff/albite_cdac_array.toml`` and the capacitances of single nets from the extraction that ``signoff extract signoff/albite_cdac_array.toml`` writes. The analog top adds estimated loads for the routes that no drawn cell holds, at 0.08 fF/um. The arrays are taken to sit above and below the comparator with their drivers and sub-array ports facing it, so the top plate crosses its array on metal 5 over its own straps to reach the comparator, the switch's drain and the join (about 100 um, 8 fF on top_p and top_n), and the sub-array leaves the array's centre between the drivers (about 30 um, 3 fF on sub_p and sub_n).
+
+.. image:: cdac_array_layout.png
 
 Power
 -----

@@ -99,6 +99,39 @@ Noise balance lost on the extraction
 Decision time over its design target
    The design target is 1.5 ns at every corner, half the 3 ns limit. The first extraction gave 1.86, 1.79 and 2.17 ns at tt, ss_cold and ff_hot. A shorter tail and the balanced gate tracks gave 1.60, 1.83 and 1.67 ns. Halving the holding nMOS gave 1.40, 1.77 and 1.52 ns. The rest is the drawn wiring on fn and fp, and a wider tail that would recover it would raise the noise at ff_hot past its 360 uV target, so the target stays missed at ss_cold and ff_hot and is listed in ``signoff/pending``.
 
+Capacitor array layout
+----------------------
+
+Pitch below the MIM rules
+   A trial pitch of 3.9 um by 3.4 um broke KLayout's capm.2b, 1.2 um between different bottom plates, and Magic's capm.11, 1.34 um from a MIM to another plate's metal 3. The unit cells now sit on 4.13 um by 3.57 um.
+
+Edge octets short of coupling
+   In the first draft every column of one half faced the same way, so each top strap coupled about 0.8 fF into the next column's bottom contact. The two outermost weight-8 octets had no such neighbour and carried 5.81 fF against 6.61 fF elsewhere, about 0.14 LSB at mid-scale. Neighbouring columns now face each other contact to contact and top plate to top plate.
+
+Top plate parasitics of 120 fF
+   The first draft put 75 fF from the top plate to vss and 45 fF to the substrate, where its straps crossed bare gaps and every column left through the ring alone. Joining each octet's plates, sharing one exit between two columns and raising the bus to 3 um above the ring brought it to 65 fF. A bus at 1.5 um gave 74 fF and one at 6 um 70 fF.
+
+A notch in metal 4
+   KLayout's m4.1 and Magic's met4.1 flagged a 0.15 um notch where the outer columns' top straps turned into their exit. The exit now starts at the turn's lower edge.
+
+Smaller units with less wiring
+   The extracted array gave a mid-scale DNL of +0.17 LSB with no mismatch, against 0.000 on the schematic. The metal 3 bridges that joined a group's bottom plates ran beside the top strap, so a unit alone in its group carried 0.725 fF of wiring to its own bottom plate against 0.902 fF in an octet, and each smaller half added about 0.03 LSB. The bridges are gone. Every unit, the ring's bottom row included, now carries the same metal 2 sheet of its own bottom plate, each group joins on a metal 1 track under the sheets, and the top plate is a mesh with a wire in every gap beside the top plates and a rung in every row gap. Every unit's wiring is within 0.005 fF of the others, and the nominal mid-scale DNL is 0.006 LSB.
+
+Straps over bare row gaps
+   With the bridges removed alone, the top strap over every row gap coupled to the substrate and the top plate gained about 29 fF. The metal 2 sheets under the gaps shield it.
+
+Edge octets short again
+   After the bridges went, the edge octets still carried about 0.008 fF less a unit, because their inner neighbour's top-plate metal was missing on the outer side. A copy on vss in the ring column could not stand in for it. The top-plate wire in every gap beside the top plates, the ring's included, gives every column the same neighbour.
+
+Floating dummies in the top row
+   The first metal 2 bar that joins the top ring row missed the corner vias and left 64 dummies floating, which LVS found. The bar now spans them.
+
+Range below its floor on the extraction
+   With weights 3 and 1, the LSB unit and the dummy (12 units) on the sub-array, the extracted array's 70 fF of top-plate parasitics and the route estimates left the input range at 1.2053 V at tt, below the 1.207 V floor. Weight 2 moved to the sub-array, which now fills the two centre columns (16 units), and the range is 1.2138 V, 1.2173 V and 1.2087 V at tt, ss_cold and ff_hot.
+
+Array bench reset too weak
+   dac_array resets the top plate through a transmission gate. At 10 um the gate reached only 0.894 V at ss_cold, and its own capacitance added about 58 fF to the measured top-plate capacitance. It is now 20 um, and a replica gate open at its far end takes the same common-mode step, so its charge is taken off the total.
+
 Corner crossings
 ----------------
 
