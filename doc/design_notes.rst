@@ -186,6 +186,12 @@ Range at its lower bound with the drawn comparator
 Join measured against a parameter
    The first join measurement in dac_dnl compared the join gate with ``{vdd/2}`` inside the control block, where parameters are not substituted, so the measure found nothing and the run gave no figure. The threshold is now half of the supply vector taken from the run.
 
+Windows past the end of a run
+   dac_dnl and the model's DAC deck average their states over windows at fixed times. A window past the end of a shorter run averages to 0 with no error, and one that straddles the end averages what is there, as the case decks in ``tests/cases/dac_dnl_windows`` show. Each deck now finds a value at a time beyond its last window, which fails the run when the transient stops short.
+
+Model's sampled offset at ss_cold
+   On the extracted array model_distance rose to 0.572 LSB at ss_cold, because before the first comparison the converter's sampled difference sat 0.9 mV to 2.1 mV below the model's at four of the five inputs and 0.5 mV above it at +1.2 V. The model's DAC deck switched sample with 1 ns edges where the logic's outputs switch in 0.2 ns, and at ss_cold the sampled offset follows the edge (0.96 mV against 0.72 mV). The deck now uses the logic's edge, and model_distance is 0.404 LSB at ss_cold. About 1 mV remains. It is there before the first comparison, so it is not the comparator's kickback, and neither the comparator's clock, nor enable, nor a longer precharge of the bootstrap capacitors moves the DAC deck's samples. The deck's first sample after power-up reads 1.2 mV larger in magnitude than its second, which follows a conversion, so the sampled value depends on the conversion before it. This is not explained yet.
+
 Converter model
 ---------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. R16 to R20 and R24 and R25 come from the review of the plan for the second speed and the drawn array, R21 to R23 from the review of the switch's redesign, and C7 is a repair of the comparator's offset benches. Rows whose fix is not built yet say so, and ``signoff/pending`` lists the blocks that they wait for. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. R16 to R20 and R24 and R25 come from the review of the plan for the second speed and the drawn array, R21 to R23 from the review of the switch's redesign, and C7 is a repair of the comparator's offset benches. C8 and C9 are repairs made while the capacitor array was drawn. Rows whose fix is not built yet say so, and ``signoff/pending`` lists the blocks that they wait for. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - S1
      - high
      - With Cp at 3% of Ct the converter saturates at plus or minus 1.165 V, so inputs at plus and minus 1.2 V give end codes and 0.6 V reads about 8 LSB off the endpoint line. The linearity bench at plus and minus 1.1 V missed it.
-     - Part of the array sits on a separate sub-array top plate. It is shorted between sides while tracking and joined to the main top plate once the sampling switches are open, so the input is sampled on fewer units plus Cp while all 512 switch. A non-overlapping generator in albite_subarray_switch orders the two. The sub-array first held 16 units and since C1 holds 12.
+     - Part of the array sits on a separate sub-array top plate. It is shorted between sides while tracking and joined to the main top plate once the sampling switches are open, so the input is sampled on fewer units plus Cp while all 512 switch. A non-overlapping generator in albite_subarray_switch orders the two. The sub-array first held 16 units, after C1 held 12, and since C9 holds 16 again, weights 3, 2 and 1 with the LSB unit and the dummy.
      - input_range and subarray_join_order rows from dac_dnl at every corner, and adc_dc across plus and minus 1.2 V.
    * - S2
      - medium
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - high
      - Once the capacitor array is drawn and simulated from its extraction, the planted DAC fault, one weight-8 unit on the dummy's net in the array's schematic, no longer reaches dac_msb_dnl.
      - The fault moves into wiring that is never drawn: one driver of a weight-8 octet takes its input from the weight-7 level bit.
-     - Not built yet. The array is still simulated from its schematic, so the present fault on the array's schematic is still caught by dac_msb_dnl. Listed in ``signoff/pending`` under albite_cdac_array.
+     - The [[fault]] entry of ``signoff/albite.toml`` with ``tests/faults/msb_octet_on_weight7_level.patch``, in which the driver of weight 8's last upper octet takes the level bit of weight 7's upper half. dac_msb_dnl catches it on the extracted array. The datasheet records the model figures that it moves. A unit moved in the drawn array fails the array's LVS in ``signoff/albite_cdac_array.toml``.
    * - R17
      - medium
      - A transistor sine of the whole converter at 984 kHz and 1.15 V peak gives a third harmonic of -66.8 dBc at ss_cold against -76.7 dBc from an ideal quantizer of the fitted sine on the same 128 points, because the bootstrapped switch still tracks at the sampling edge with a time constant that follows the input.
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - Removing the 30 fF wiring estimate once the array is drawn also removes the routes that no drawn cell holds, so the parasitics read low by 10 fF to 20 fF a side.
      - The analog top keeps route estimates on top_p, top_n, sub_p and sub_n, sized from the floorplan, and loses only the array's share.
-     - Not built yet, since the array is not drawn and the 30 fF estimate still stands whole. Listed in ``signoff/pending`` under albite_cdac_array.
+     - The analog top carries 8 fF on top_p and top_n and 3 fF on sub_p and sub_n for about 100 um and 30 um of route at 0.08 fF/um, beside the extracted array's own 70.8 fF, as the datasheet lists. The input_range row from dac_dnl on the extracted array gives 1.2138 V, 1.2173 V and 1.2087 V at tt, ss_cold and ff_hot.
    * - R20
      - low
      - A range floor of 1.205 V leaves 5 mV beyond full scale, 2.2 sigma of the comparator's offset, so a converter with a three-sigma offset clips by one code at one end and the endpoint line tilts.
@@ -187,3 +187,13 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - comparator_offset and adc_model's offset staircase clocked the comparator at 100 MHz, so each reset lasted 5 ns against the product's 15.6 ns and an incomplete reset would have shown as hysteresis.
      - Both staircases now clock the comparator at 32 MHz and step once a cycle, 3 ns after each falling edge, reading q 0.1 ns before the next.
      - comparator_offset_sigma with 30 samples at tt, which gives 2.29 mV as it did at 100 MHz, and adc_model, whose offset (-0.05 mV at tt) and model figures are unchanged.
+   * - C8
+     - low
+     - dac_dnl and the model's DAC deck read their states over windows at fixed times, and a window past the end of a shorter run averages to 0 with no error.
+     - Each deck finds a value beyond its last window, so a run that stops short fails.
+     - ``tests/test_dac_dnl_windows.py``, with a case deck that stops before its last window and one that runs past it, and a check that dac_dnl's guard lies beyond every window and before the end of its run.
+   * - C9
+     - medium
+     - On the first extracted array, with its 65 fF of top-plate parasitics and the route estimates, 12 units on the sub-array left the input range at 1.2053 V at tt, below the 1.207 V floor.
+     - Weight 2 moved to the sub-array, which now fills the two centre columns of the array (16 units).
+     - input_range row from dac_dnl on the extracted array at every corner.
