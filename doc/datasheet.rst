@@ -3,7 +3,7 @@ albite datasheet
 
 albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130. It converts a plus or minus 1.2 V differential input about a 0.9 V common mode against references of 0.3 V and 1.5 V, from a 32 MHz clock with 16 cycles a conversion. A second speed of 250 kS/s, selected by the ``slow`` pin, follows each conversion with seven idle frames, so the converter draws a fraction of its current. The analog top (``albite_adc``) holds the two bootstrapped sampling switches, the two capacitive DACs with their drivers, the sub-array switch and the comparator. The SAR logic (``albite_sar``) is synthesisable SystemVerilog and is described in the logic reference.
 
-The comparator and the capacitor array are drawn, and every bench simulates their extracted layouts (capacitance only). The sampling switches, the drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top adds estimated loads for the routes that no drawn cell holds. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
+The comparator and the capacitor array are drawn, and every bench simulates their extracted layouts (capacitance only). The sampling switches, the drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top adds estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run with both drawn blocks extracted and the others on their schematics. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
 
 Features
 --------
@@ -16,8 +16,8 @@ Features
 - A double-tail dynamic comparator whose cross-coupled pMOS control transistors pull the losing node back to vdd, with an SR latch and a clock gate, drawn and extracted.
 - Synchronous logic of 56 falling-edge registers, 51 of them behind 11 integrated clock gates, placed and routed with the kit's standard cells.
 - A second speed of 250 kS/s from the same clock, whose codes equal those at 2 MS/s.
-- SNDR of 60.3 dB to 60.7 dB (ENOB 9.73 to 9.79) over the corners, from the model.
-- 31.0 uA for the analog blocks and 44.0 uA for the logic at 2 MS/s and tt, 3.4 uA and 15.6 uA at 250 kS/s.
+- SNDR of 60.2 dB to 60.8 dB (ENOB 9.71 to 9.80) over the corners, from the model.
+- 37.4 uA for the analog blocks and 44.0 uA for the logic at 2 MS/s and tt, 4.1 uA and 15.6 uA at 250 kS/s.
 - Supply 1.62 V to 1.98 V, temperature -40 C to 85 C.
 
 Pins
@@ -138,23 +138,27 @@ losing node recovery before the clock falls               0.89 V         0.84 V 
 comparator input-referred noise, estimated from .noise    305 uV         245 uV         358 uV         extracted  comparator_noise
 comparator offset sigma, 30 samples                       2.29 mV                                      extracted  comparator_offset
 comparator energy per decision                            0.77 pJ        0.47 pJ        1.27 pJ        extracted  comparator_energy
-DAC mid-scale DNL, 3 sigma of 30 samples                  -0.22, +0.22                                 schematic  dac_dnl
+DAC mid-scale DNL, 3 sigma of 30 samples                  -0.22, +0.26                                 extracted  dac_dnl
                                                           LSB
-input range, half the span between the end transitions    1.214 V        1.216 V        1.210 V        schematic  dac_dnl
-DAC reach against the nominal, at the top plates          0.983          0.986          0.979          schematic  dac_dnl
-largest DAC half settled to 1/4 LSB                       2.0 ns         2.8 ns         1.4 ns         schematic  dac_dnl
-sub-array join after the sampling switch is off           1.67 ns        2.44 ns        1.39 ns        schematic  dac_dnl
-five DC codes against their endpoint line                 0.50 LSB       0.00 LSB       0.75 LSB       schematic  adc_dc
-mean current from vdd, vrefp and vrefn                    31.0 uA        33.1 uA        40.8 uA        schematic  adc_dc
+one array's mid-scale DNL alone, 3 sigma of 30 samples    -0.22, +0.31   -0.21, +0.30   -0.22, +0.32   extracted  dac_array
+                                                          LSB            LSB            LSB
+one array's top plate with top and sub joined             5.70 pF        6.78 pF        4.75 pF        extracted  dac_array
+one array's largest half settled to 1/4 of its LSB        3.7 to 3.8 ns  3.8 to 7.5 ns  2.7 ns         extracted  dac_array
+input range, half the span between the end transitions    1.214 V        1.217 V        1.209 V        extracted  dac_dnl
+DAC reach against the nominal, at the top plates          0.976          0.980          0.971          extracted  dac_dnl
+largest DAC half settled to 1/4 LSB                       2.7 ns         4.4 ns         2.1 ns         extracted  dac_dnl
+sub-array join after the sampling switch is off           1.67 ns        2.44 ns        1.39 ns        extracted  dac_dnl
+five DC codes against their endpoint line                 0.50 LSB       0.50 LSB       0.50 LSB       extracted  adc_dc
+mean current from vdd, vrefp and vrefn                    37.4 uA        39.5 uA        47.2 uA        extracted  adc_dc
 model codes against the transistor codes, five inputs     1 LSB          1 LSB          1 LSB          model      adc_model
-model's unrounded code outside the transistor code        0.08 LSB       0.23 LSB       0.38 LSB       model      adc_model
-SNDR at -0.5 dBFS                                         60.5 dB        60.7 dB        60.3 dB        model      adc_model
-ENOB                                                      9.75           9.79           9.73           model      adc_model
-largest INL, one mismatch draw                            0.10 LSB       0.07 LSB       0.04 LSB       model      adc_model
-largest DNL, one mismatch draw                            0.10 LSB       0.06 LSB       0.04 LSB       model      adc_model
-codes at 2 MS/s, 250 kS/s and 2 MS/s, input 1.2016 V      1019 each      1018 each      1021 each      schematic  adc_rate
-switch gate droop over the 118-cycle tracking phase       2.95 mV        2.32 mV        4.65 mV        schematic  adc_rate
-mean current from vdd, vrefp and vrefn at 250 kS/s        3.43 uA        3.59 uA        13.3 uA        schematic  adc_rate
+model's unrounded code outside the transistor code        0.20 LSB       0.40 LSB       0.16 LSB       model      adc_model
+SNDR at -0.5 dBFS                                         60.4 dB        60.8 dB        60.2 dB        model      adc_model
+ENOB                                                      9.74           9.80           9.71           model      adc_model
+largest INL, one mismatch draw                            0.09 LSB       0.07 LSB       0.04 LSB       model      adc_model
+largest DNL, one mismatch draw                            0.09 LSB       0.06 LSB       0.04 LSB       model      adc_model
+codes at 2 MS/s, 250 kS/s and 2 MS/s, input 1.2016 V      1019 each      1017 each      1021 each      extracted  adc_rate
+switch gate droop over the 118-cycle tracking phase       2.95 mV        2.31 mV        4.65 mV        extracted  adc_rate
+mean current from vdd, vrefp and vrefn at 250 kS/s        4.13 uA        4.28 uA        14.0 uA        extracted  adc_rate
 logic current at 2 MS/s                                   44.0 uA                                      flow       logic_flow
 logic current at 250 kS/s                                 15.6 uA                                      flow       logic_flow
 ========================================================= ============== ============== ============== ========== =================
@@ -166,21 +170,24 @@ The decision time meets its 3 ns limit at every corner, but misses the design ta
 Linearity and noise
 -------------------
 
-The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_model.py``, because a transistor record of thousands of conversions does not fit in the check. The model samples the differential input with the simulated sampling gain and offset and adds the sampled kT/C noise. At each of the ten comparisons it compares the top-plate difference, less the comparator's offset and plus a Gaussian draw of its noise, against zero, and then steps the difference down by the simulated step of the next weight after a 1 or up by its step after a 0. The adc_model bench simulates these parameters at each corner and then runs the model. The sampling gain and every weight's step in both directions come from a DAC deck that samples plus and minus 1 V and takes each weight's decision in turn, the comparator's offset from a staircase of 0.1 mV steps on the extracted comparator, and its noise by the method of comparator_noise. The unit mismatch is the kit's MIM coefficient over the root of the unit's area, 0.225% at 2.09 um by 2.09 um, drawn for every unit with a fixed seed. The comparator's offset moves every transition alike, so the model takes its nominal value and the offset sigma does not enter the SNDR.
+The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_model.py``, because a transistor record of thousands of conversions does not fit in the check. The model samples the differential input with the simulated sampling gain and offset and adds the sampled kT/C noise. At each of the ten comparisons it compares the top-plate difference, less the comparator's offset and plus a Gaussian draw of its noise, against zero, and then steps the difference down by the simulated step of the next weight after a 1 or up by its step after a 0. The adc_model bench simulates these parameters at each corner and then runs the model. The sampling gain and every weight's step in both directions come from a DAC deck that samples plus and minus 1 V, switching sample in 0.2 ns as the logic does, and takes each weight's decision in turn, the comparator's offset from a staircase of 0.1 mV steps on the extracted comparator, and its noise by the method of comparator_noise. The unit mismatch is the kit's MIM coefficient over the root of the unit's area, 0.225% at 2.09 um by 2.09 um, drawn for every unit with a fixed seed. The comparator's offset moves every transition alike, so the model takes its nominal value and the offset sigma does not enter the SNDR.
 
 ============================================= ============== ============== ==============
 parameter, simulated by adc_model             tt             ss_cold        ff_hot
 ============================================= ============== ============== ==============
-sampling gain, top-plate difference per volt  0.9727         0.9737         0.9714
-step of weight 8 after a decision of 1        590.01 mV      591.86 mV      587.54 mV
+sampling gain, top-plate difference per volt  0.9649         0.9652         0.9638
+sampling offset, top-plate difference         0.02 mV        0.72 mV        0.03 mV
+step of weight 8 after a decision of 1        585.40 mV      587.83 mV      582.30 mV
 comparator offset, extracted                  -0.05 mV       -0.05 mV       -0.05 mV
 comparator noise, estimated from .noise       305 uV         245 uV         358 uV
 sampled kT/C noise on the difference          41 uV          33 uV          49 uV
 ============================================= ============== ============== ==============
 
-The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.08 LSB, 0.23 LSB and 0.38 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. The converter transient of each corner takes about 80 s of CPU time.
+The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.20 LSB, 0.40 LSB and 0.16 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. At ss_cold the converter's sampled difference sits about 1 mV below the DAC deck's, which the design notes record. The converter transient of each corner takes about 150 s of CPU time.
 
 The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 dBFS with 1193 cycles, with noise and one fixed-seed draw of the unit mismatch, and without a window. The INL and DNL are those of the same draw, against the line through the first and last transitions. The plots show the record's spectrum and the draw's linearity at tt, and are drawn by ``doc/plots.py`` from the adc_model run.
+
+The check of ``signoff/albite.toml`` plants a wiring slip in the DAC to show that the mid-scale DNL row and the model see it: the driver of weight 8's last upper octet takes the level bit of weight 7's upper half (``tests/faults/msb_octet_on_weight7_level.patch``). On a copy with the slip, dac_dnl reads a mid-scale DNL of -32.0 LSB at tt, and adc_model at tt gives an SNDR of 31.4 dB against 60.4 dB, an ENOB of 4.93 against 9.74, and a largest INL and DNL of 16.0 LSB and 15.9 LSB against 0.09 LSB and 0.09 LSB, while the model still follows the transistor codes within 0.20 LSB. These figures come from ``signoff sim signoff/albite.toml adc_model --corner tt`` and ``dac_dnl`` on the copy, with the extracted array.
 
 .. image:: model_spectrum_tt.png
 
@@ -189,9 +196,9 @@ The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 d
 Transfer and gain
 -----------------
 
-At tt, adc_dc converts -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V to codes 5, 258, 512, 765 and 1019. The steps between these codes differ by one code at most, and the 0.50 LSB against the endpoint line is the truncation of the five codes. The input range of 1.214 V gives a gain error of -1.1% against plus or minus 1.2 V at tt, and -1.3% and -0.8% at ss_cold and ff_hot. The gain error follows the top-plate parasitics and the MIM corner, and inputs up to plus or minus 1.2 V convert without reaching an end code at every corner.
+At tt, adc_dc converts -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V to codes 5, 258, 512, 765 and 1019. The steps between these codes differ by one code at most, and the 0.50 LSB against the endpoint line is the truncation of the five codes. The input range of 1.214 V gives a gain error of -1.1% against plus or minus 1.2 V at tt, and -1.4% and -0.7% at ss_cold and ff_hot. The gain error follows the top-plate parasitics and the MIM corner, and inputs up to plus or minus 1.2 V convert without reaching an end code at every corner.
 
-Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5 V and then 0.7 mV at tt, and reads 0, 1023 and 512, the last being the ideal code, so a conversion after an over-range input is not disturbed. The top plates stay between -8 mV and 1.651 V and the boosted gates reach 3.33 V in that run. The bootstrap overstress test steps its input between the pin levels of plus and minus 1.5 V at ff_hot and holds every device within its rating.
+Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5 V and then 0.7 mV at tt, and reads 0, 1023 and 512, the last being the ideal code, so a conversion after an over-range input is not disturbed. The top plates stay between 50 mV and 1.651 V and the boosted gates reach 3.33 V in that run. The bootstrap overstress test steps its input between the pin levels of plus and minus 1.5 V at ff_hot and holds every device within its rating.
 
 .. image:: transfer.png
 
@@ -243,32 +250,34 @@ The area and wiring come from ``signoff run signoff/albite_cdac_array.toml`` and
 
 .. image:: cdac_array_layout.png
 
+``signoff run signoff/albite_cdac_array.toml`` signs the array off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match of its 660 capacitors and 73 ports, and the row dac_array_msb_dnl on the extraction. Its bench, dac_array, drives one array through one side's 69 drivers, with top and sub joined as after sampling. The top plate is reset to the common mode through a transmission gate, and a replica of the gate takes the same common-mode step so that the charge read gives the array's own capacitance. The bench steps the bottom plates through the states of codes 0, 511, 512 and 1023 and takes the mid-scale DNL as dac_dnl does. One side spans 511 units, so its LSB is half a unit and its spread is about 1.4 times the converter's. The sign-off holds it to 0.5 LSB at three sigma of 30 samples at tt, where it gives -0.22 and +0.31 LSB, and ``signoff sim signoff/albite_cdac_array.toml dac_array --corner CORNER`` gives -0.21 and +0.30 LSB at ss_cold and -0.22 and +0.32 LSB at ff_hot. With no mismatch the extracted array gives 0.007 LSB. The same run plants a slip in the layout script, the LSB unit's group given the level of weight 1's upper half, which LVS catches. The picture is drawn by ``doc/layout_png.py``. The extracted top plate holds 5.70 pF at tt against 5.14 pF for the schematic's 512 units, the difference being the wiring from each unit's top plate to its own bottom plate and the 70.8 fF to fixed nodes.
+
 Power
 -----
 
-The analog blocks draw no static current, so their current follows the rate. At 2 MS/s and tt they draw 31.0 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). At 250 kS/s they draw 3.43 uA, taken by adc_rate over the 4 us from the first idle frame to the end of the conversion at 250 kS/s. The logic's current comes from the flow's power report at tt with the activity of real conversions at each speed (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of the converter benches does not draw from any source.
+The analog blocks draw no static current, so their current follows the rate. At 2 MS/s and tt they draw 37.4 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). At 250 kS/s they draw 4.13 uA, taken by adc_rate over the 4 us from the first idle frame to the end of the conversion at 250 kS/s. The logic's current comes from the flow's power report at tt with the activity of real conversions at each speed (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of the converter benches does not draw from any source.
 
 =============================== ============ ============ ============ ============ ============================================
 source                          2 MS/s       2 MS/s       250 kS/s     250 kS/s     runs
                                 current      power        current      power
 =============================== ============ ============ ============ ============ ============================================
-vdd, analog blocks              9.5 uA       17.1 uW      1.21 uA      2.2 uW       adc_dc and adc_rate at tt, schematic
-vrefp                           10.8 uA      16.1 uW      1.11 uA      1.7 uW       adc_dc and adc_rate at tt, schematic
-vrefn, returned                 10.8 uA                   1.11 uA                   adc_dc and adc_rate at tt, schematic
+vdd, analog blocks              9.5 uA       17.1 uW      1.21 uA      2.2 uW       adc_dc and adc_rate at tt, extracted
+vrefp                           14.0 uA      21.0 uW      1.46 uA      2.2 uW       adc_dc and adc_rate at tt, extracted
+vrefn, returned                 14.0 uA                   1.46 uA                   adc_dc and adc_rate at tt, extracted
 vdd, logic                      44.0 uA      79.2 uW      15.6 uA      28.1 uW      logic_flow, power report at tt
-total                           75.1 uA      112.4 uW     19.0 uA      31.9 uW
+total                           81.4 uA      117.2 uW     19.7 uA      32.4 uW
 =============================== ============ ============ ============ ============ ============================================
 
-The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. No transistor sine near Nyquist has been run yet, so it takes the model's ENOB of 9.75 at tt, which holds at both speeds because the codes do not move with the speed (adc_rate).
+The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. No transistor sine near Nyquist has been run yet, so it takes the model's ENOB of 9.74 at tt, which holds at both speeds because the codes do not move with the speed (adc_rate).
 
 =============================== ============== ==============
 figure of merit                 2 MS/s         250 kS/s
 =============================== ============== ==============
-whole converter                 65 fJ          148 fJ
-analog blocks alone             19 fJ          18 fJ
+whole converter                 69 fJ          152 fJ
+analog blocks alone             22 fJ          20 fJ
 =============================== ============== ==============
 
-The logic takes about 70% of the power at 2 MS/s and 88% at 250 kS/s. At 2 MS/s a third of its 79 uW charges the output loads, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. At ff_hot the analog blocks draw 13.3 uA at 250 kS/s, most of it leakage from vdd (11.5 uA) that does not fall with the rate.
+The logic takes about 68% of the power at 2 MS/s and 87% at 250 kS/s. At 2 MS/s a third of its 79 uW charges the output loads, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. The reference current at 2 MS/s is 14.0 uA against 10.8 uA with the schematic array, because the drawn bottom plates carry 413 fF a side to fixed nodes and every unit about 0.96 fF of wiring to its own bottom plate, so the analog blocks miss their design target of 35 uA at tt. At ff_hot the analog blocks draw 14.0 uA at 250 kS/s, most of it leakage from vdd (11.5 uA) that does not fall with the rate.
 
 Logic implementation
 --------------------
@@ -298,4 +307,6 @@ Every row of the specification is met, the stretch row of 58 dB SNDR on the mode
 - The comparator's decision time misses its design target of 1.5 ns at ss_cold (1.77 ns) and ff_hot (1.52 ns), against the specification's 3 ns limit, which it meets.
 - The logic draws 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s against design targets of 40 uA and 12 uA.
 - While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by up to 0.95 V.
-- The capacitor array and the sampling switch are simulated from their schematics and are not drawn yet. The switch is not yet sized for a full-scale sine near Nyquist, and no transistor sine near Nyquist has been run.
+- The converter's mid-scale DNL reaches -0.22 and +0.26 LSB at three sigma on the extracted array, and one array's alone -0.22 and +0.31 LSB, against a design target of 0.25 LSB, with the limit of 0.5 LSB met. What remains after equal wiring is the kit's MIM mismatch at the 2.09 um unit.
+- The analog blocks draw 37.4 uA at 2 MS/s and tt against a design target of 35 uA, because of the drawn bottom plates' wiring.
+- The sampling switch, the drivers and the sub-array switch are simulated from their schematics and are not drawn yet. The switch is not yet sized for a full-scale sine near Nyquist, no transistor sine near Nyquist has been run, and the drivers are not yet resized for leakage.

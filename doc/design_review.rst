@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - A noise fault planted in the comparator's first stage cannot fail its row. The extracted noise is 245 to 358 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
      - The comparator fault breaks the technique instead. The control pMOS M12 has its gate on its own drain, in the schematic and the layout alike, so the pair no longer pulls the losing node back and no decision comes. comparator_delay then prints the rest of the half period (C4).
-     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure puts the last unit of weight 8's upper half on the dummy's net, and the dac_msb_dnl row of ``signoff/albite.toml`` catches it with a mid-scale DNL of -2 LSB at tt. On a copy with the fault, adc_model at tt gives an SNDR of 56.4 dB against 60.5 dB, an ENOB of 9.08 against 9.75, and INL and DNL of 0.92 and 0.94 LSB against 0.10 and 0.10 LSB, while the model still follows the transistor codes within 0.08 LSB.
+     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure first put the last unit of weight 8's upper half on the dummy's net, and since R16 gives the driver of weight 8's last upper octet the level bit of weight 7's upper half. The dac_msb_dnl row of ``signoff/albite.toml`` catches it with a mid-scale DNL of -32.0 LSB at tt on the extracted array. On a copy with the fault, adc_model at tt gives an SNDR of 31.4 dB against 60.4 dB, an ENOB of 4.93 against 9.74, and INL and DNL of 16.0 and 15.9 LSB against 0.09 and 0.09 LSB, while the model still follows the transistor codes within 0.20 LSB.
    * - R13
      - medium
      - With the range at exactly 1.2 V a comparator offset of one sigma clips the +1.2 V input by two codes, and the middle codes sit up to 1.5 LSB from the endpoint line.
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - Gating cannot bring the logic to 30 uA at 2 MS/s and 8 uA at 250 kS/s, because combinational switching, the output loads, the step counter and the root of the clock stay.
      - Design targets of 40 uA and 12 uA. Registers are gated in groups that change together, one conversion gate stops every gated register through tracking and the idle frames, valid stays on the free clock, and the idle frames are counted by three registers clocked once a frame.
-     - logic_flow prints logic_current_fast_ua and logic_current_slow_ua from the power report at tt with the activity of conversions at each speed, held by the logic_current_fast and logic_current_slow rows. They give 44.0 uA and 15.6 uA, so both targets are missed and listed in ``signoff/pending`` with the attempts made. adc_rate gives 3.43 uA for the analog blocks at 250 kS/s and tt (slow_supply_current row, at most 5 uA).
+     - logic_flow prints logic_current_fast_ua and logic_current_slow_ua from the power report at tt with the activity of conversions at each speed, held by the logic_current_fast and logic_current_slow rows. They give 44.0 uA and 15.6 uA, so both targets are missed and listed in ``signoff/pending`` with the attempts made. adc_rate gives 4.13 uA for the analog blocks at 250 kS/s and tt on the extracted array, 3.43 uA before the array was drawn (slow_supply_current row, at most 5 uA).
    * - R19
      - medium
      - Removing the 30 fF wiring estimate once the array is drawn also removes the routes that no drawn cell holds, so the parasitics read low by 10 fF to 20 fF a side.

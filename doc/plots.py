@@ -37,7 +37,7 @@ def transfer(base, output):
                   label=f"{corner}, against the ideal code")
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("code error (LSB)")
-    axes.set_title("Five DC conversions, extracted comparator, adc_dc")
+    axes.set_title("Five DC conversions, extracted comparator and array, adc_dc")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -4,7 +4,7 @@ albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130 microcontroller
 
 The comparator is the double-tail circuit with cross-coupled pMOS control transistors. As the first stage integrates, the control pMOS pull the losing node back to vdd, so the difference between fn and fp grows by regeneration instead of input gm alone. nMOS switches under the input pair cut the static path that the control pMOS would otherwise open. An SR latch holds each decision through reset. The comparator is drawn in Magic by one script, with its input pair as a common-centroid cross-quad, and every bench simulates its extraction.
 
-Each DAC keeps weights 3 and 1, its LSB unit and its dummy (12 units) on a sub-array whose top plate samples no input. The sub-arrays are shorted together while tracking and joined to the main top plates after the sampling switches open, so the input is sampled on 500 units plus the parasitics while all 512 units switch. This recovers the part of the full scale that the top-plate parasitics would otherwise take away, and leaves about two LSB beyond 1.2 V for the comparator's offset.
+Each DAC keeps weights 3, 2 and 1, its LSB unit and its dummy (16 units) on a sub-array whose top plate samples no input. The sub-arrays are shorted together while tracking and joined to the main top plates after the sampling switches open, so the input is sampled on 496 units plus the parasitics while all 512 units switch. This recovers the part of the full scale that the top-plate parasitics would otherwise take away, and leaves about two LSB beyond 1.2 V for the comparator's offset. Each side's capacitor array is drawn in Magic by one script, one octet a column with the largest weights interleaved across the width and the sub-array in the centre columns, and every unit carries the same wiring to its own bottom plate.
 
 ```
  vinp ──[ bootstrap switch ]──┬── top_p ───────────► inp ┌──────────────┐
@@ -19,7 +19,7 @@ Each DAC keeps weights 3 and 1, its LSB unit and its dummy (12 units) on a sub-a
 
 ## Results
 
-The comparator's figures come from its extracted layout (capacitance only). The other blocks are simulated from their schematics with junction areas, and the converter benches (dac_dnl, adc_dc, adc_overrange, adc_rate and adc_model) load the DAC with the extracted comparator. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
+The comparator and the capacitor array are drawn, and every bench simulates their extracted layouts (capacitance only). The sampling switches, the drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate or adc_model with both drawn blocks extracted and the others on their schematics. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or `signoff/albite_cdac_array.toml` for dac_array) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
 
 | figure | specification | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|
@@ -28,31 +28,32 @@ The comparator's figures come from its extracted layout (capacitance only). The 
 | comparator input-referred noise, estimated from .noise | 500 uV max | 305 uV | 245 uV | 358 uV | extracted | comparator_noise |
 | comparator offset sigma, 30 samples | 8 mV max | 2.29 mV | | | extracted | comparator_offset |
 | comparator energy per decision | 1 pJ max at tt | 0.77 pJ | | | extracted | comparator_energy |
-| DAC mid-scale DNL, 3 sigma of 30 samples | 0.5 LSB max | -0.22 / +0.22 LSB | | | schematic | dac_dnl |
-| input range, half the span between the end transitions | 1.207 to 1.220 V | 1.214 V | 1.216 V | 1.210 V | schematic | dac_dnl |
-| largest DAC half settled to 1/4 LSB | 12 ns max | 2.0 ns | 2.8 ns | 1.4 ns | schematic | dac_dnl |
-| five DC codes against their endpoint line | 1 LSB at tt, 2 LSB | 0.50 LSB | 0.00 LSB | 0.75 LSB | schematic | adc_dc |
-| current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 31.0 uA | 33.1 uA | 40.8 uA | schematic | adc_dc |
-| -1.5 V, +1.5 V and then 0.7 mV converted | 0, 1023, 512 | 0, 1023, 512 | | | schematic | adc_overrange |
+| DAC mid-scale DNL, 3 sigma of 30 samples | 0.5 LSB max | -0.22 / +0.26 LSB | | | extracted | dac_dnl |
+| one array's mid-scale DNL alone, 3 sigma of 30 samples | 0.5 LSB max | -0.22 / +0.31 LSB | | | extracted | dac_array |
+| input range, half the span between the end transitions | 1.207 to 1.220 V | 1.214 V | 1.217 V | 1.209 V | extracted | dac_dnl |
+| largest DAC half settled to 1/4 LSB | 12 ns max | 2.7 ns | 4.4 ns | 2.1 ns | extracted | dac_dnl |
+| five DC codes against their endpoint line | 1 LSB at tt, 2 LSB | 0.50 LSB | 0.50 LSB | 0.50 LSB | extracted | adc_dc |
+| current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 37.4 uA | 39.5 uA | 47.2 uA | extracted | adc_dc |
+| -1.5 V, +1.5 V and then 0.7 mV converted | 0, 1023, 512 | 0, 1023, 512 | | | extracted | adc_overrange |
 | model codes against transistor codes, five inputs | 1 LSB max | 1 LSB | 1 LSB | 1 LSB | model | adc_model |
-| model's unrounded code outside the transistor code | 0.5 LSB max | 0.08 LSB | 0.23 LSB | 0.38 LSB | model | adc_model |
-| SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.5 dB | 60.7 dB | 60.3 dB | model | adc_model |
-| ENOB, largest INL and DNL of one mismatch draw | | 9.75, 0.10 LSB, 0.10 LSB | 9.79, 0.07 LSB, 0.06 LSB | 9.73, 0.04 LSB, 0.04 LSB | model | adc_model |
-| codes of 1.2016 V at 2 MS/s, at 250 kS/s after seven idle frames and at 2 MS/s again, largest minus smallest | 1 LSB max | 0 LSB (1019 each) | 0 LSB (1018 each) | 0 LSB (1021 each) | schematic | adc_rate |
-| switch gate droop over the 118-cycle tracking phase | | 2.95 mV | 2.32 mV | 4.65 mV | schematic | adc_rate |
-| current from vdd, vrefp and vrefn at 250 kS/s, transistor blocks | 5 uA max at tt, design target | 3.43 uA | 3.59 uA | 13.3 uA | schematic | adc_rate |
+| model's unrounded code outside the transistor code | 0.5 LSB max | 0.20 LSB | 0.40 LSB | 0.16 LSB | model | adc_model |
+| SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.4 dB | 60.8 dB | 60.2 dB | model | adc_model |
+| ENOB, largest INL and DNL of one mismatch draw | | 9.74, 0.09 LSB, 0.09 LSB | 9.80, 0.07 LSB, 0.06 LSB | 9.71, 0.04 LSB, 0.04 LSB | model | adc_model |
+| codes of 1.2016 V at 2 MS/s, at 250 kS/s after seven idle frames and at 2 MS/s again, largest minus smallest | 1 LSB max | 0 LSB (1019 each) | 0 LSB (1017 each) | 0 LSB (1021 each) | extracted | adc_rate |
+| switch gate droop over the 118-cycle tracking phase | | 2.95 mV | 2.31 mV | 4.65 mV | extracted | adc_rate |
+| current from vdd, vrefp and vrefn at 250 kS/s, transistor blocks | 5 uA max at tt, design target | 4.13 uA | 4.28 uA | 14.0 uA | extracted | adc_rate |
 | failed checks of the self-checking logic bench, 1109 conversions at both speeds | 0 | 0 | | | RTL | logic_bench |
 | logic outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic_reset |
 | router violations, setup and hold slack at the slow and fast corners | 0, 0 ns min | 0; 0.136, 0.563, 2.075, 0.177 ns | | | routed logic | logic_flow |
 | logic current at 2 MS/s and at 250 kS/s | 40 and 12 uA max, design targets | 44.0 and 15.6 uA | | | routed logic | logic_flow |
 
-The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, and the logic's 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s miss their design targets of 40 uA and 12 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 5, 258, 512, 765 and 1019. The 0.50 LSB at tt is the truncation of the five codes against their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 75.1 uA at 2 MS/s and 19.0 uA at 250 kS/s at tt. Counting the power that vdd and vrefp deliver, 112.4 uW and 31.9 uW, the Walden figure of merit at the model's ENOB is 65 fJ and 148 fJ per conversion step. The 1.207 V floor of the input range, the code spread across speeds, the current at 250 kS/s and the two logic currents are limits of the project's own, set by the design review, and the last two are design targets.
+The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, the mid-scale DNL meets its 0.5 LSB limit but misses the design target of 0.25 LSB at three sigma, the analog blocks' 37.4 uA misses its design target of 35 uA, and the logic's 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s miss their design targets of 40 uA and 12 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 5, 258, 512, 765 and 1019. The 0.50 LSB at tt is the truncation of the five codes against their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 81.4 uA at 2 MS/s and 19.7 uA at 250 kS/s at tt. Counting the power that vdd and vrefp deliver, 117.2 uW and 32.4 uW, the Walden figure of merit at the model's ENOB is 69 fJ and 152 fJ per conversion step. The 1.207 V floor of the input range, the code spread across speeds, the current at 250 kS/s and the two logic currents are limits of the project's own, set by the design review, and the last two are design targets.
 
-The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. `signoff run signoff/albite.toml` also plants two faults: the last unit of a weight-8 half on the dummy's net, which the DAC's mid-scale DNL row catches, and two weights switched in the wrong order in the logic, which the logic bench catches. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
+The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. The capacitor array's layout is 271.4 um by 37.3 um (10131 um2) a side and carries 1323 fF of extracted wiring capacitance, 70.8 fF of it from the top plate to fixed nodes, as `signoff run signoff/albite_cdac_array.toml` and `signoff extract` print. That run signs the array off (SIGNOFF PASS) on DRC in both decks, LVS and the array's own mid-scale DNL on the extraction, and plants a layout slip that LVS must catch. `signoff run signoff/albite.toml` also plants two faults: a driver of a weight-8 octet that takes the level bit of weight 7, which the DAC's mid-scale DNL row catches, and two weights switched in the wrong order in the logic, which the logic bench catches. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
 
 ## Requirements
 
-The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. signoff/albite_comparator.toml gives SIGNOFF PASS on this revision. signoff/albite.toml gives SIGNOFF OPEN, because its two logic current rows miss their design targets and are listed. The check fails on any other verdict, and on SIGNOFF OPEN where a listed row of that configuration is not a design target. The other rows left in `signoff/pending` are a design target and a power-up condition, which no row of the specification judges, and the capacitor array and sampling switch, which are not drawn yet. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
+The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. signoff/albite_comparator.toml and signoff/albite_cdac_array.toml give SIGNOFF PASS on this revision. signoff/albite.toml gives SIGNOFF OPEN, because its two logic current rows miss their design targets and are listed. The check fails on any other verdict, and on SIGNOFF OPEN where a listed row of that configuration is not a design target. The other rows left in `signoff/pending` are design targets and a power-up condition, which no row of the specification judges, and the sampling switch, the driver and the sub-array switch, which are not drawn yet. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
 
 ## Use
 
@@ -63,20 +64,20 @@ bash .ci/run converter
 bash .ci/run
 ```
 
-`make layout` writes the comparator's layout to `build/layout/albite_comparator.gds`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
+`make layout` writes the comparator's and the capacitor array's layouts to `build/layout/albite_comparator.gds` and `build/layout/albite_cdac_array.gds`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | cells | xschem leaf cells: comparator, bootstrapped switch, bottom-plate driver, sub-array switch |
-| spice | the DAC, written by `albite_cdac.py` beside it, and the analog top |
+| spice | the capacitor array and the DAC with its drivers, written by `albite_cdac.py` beside them, and the analog top |
 | rtl | the SAR logic and its co-simulation wrapper |
 | tb | the logic's self-checking bench and its reset test |
 | flow | the OpenROAD flow configuration, constraints and run script of the logic |
 | model | the Python model of the converter |
 | benches | ngspice decks of the specification's rows and their measurement scripts |
-| layout | the Magic script that draws the comparator |
+| layout | the Magic scripts that draw the comparator and the capacitor array |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the project's own measurements, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | doc | datasheet, logic reference, design review and design notes |
