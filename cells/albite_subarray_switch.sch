@@ -582,26 +582,7 @@ C {devices/lab_pin.sym} 1580 -1140 0 0 {name=l118 sig_type=std_logic lab=join}
 C {devices/lab_pin.sym} 1620 -1110 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -1140 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {join complement, drives both pMOS halves of the join gates} 1540 -1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1400 0 0 {name=M31
-L=0.15
-W=1
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -1430 0 1 {name=l121 sig_type=std_logic lab=sub_p}
-C {devices/lab_pin.sym} 280 -1400 0 0 {name=l122 sig_type=std_logic lab=short}
-C {devices/lab_pin.sym} 320 -1370 0 1 {name=l123 sig_type=std_logic lab=sub_n}
-C {devices/lab_pin.sym} 320 -1400 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {short gate nMOS, equalises the two sub-arrays over 187 ns of tracking} 240 -1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -1400 0 0 {name=M32
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1400 0 0 {name=M31
 L=0.15
 W=2
 nf=1
@@ -612,14 +593,33 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -1430 0 1 {name=l121 sig_type=std_logic lab=sub_p}
+C {devices/lab_pin.sym} 280 -1400 0 0 {name=l122 sig_type=std_logic lab=short}
+C {devices/lab_pin.sym} 320 -1370 0 1 {name=l123 sig_type=std_logic lab=sub_n}
+C {devices/lab_pin.sym} 320 -1400 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {short gate nMOS, low threshold so the sub-arrays equalise within 10 ns at 1.62 V and -40 C} 240 -1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -1400 0 0 {name=M32
+L=0.35
+W=4
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -1430 0 1 {name=l125 sig_type=std_logic lab=sub_p}
 C {devices/lab_pin.sym} 540 -1400 0 0 {name=l126 sig_type=std_logic lab=short_b}
 C {devices/lab_pin.sym} 580 -1370 0 1 {name=l127 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 580 -1400 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {short gate pMOS, conducts where the nMOS is weak near 1.2 V} 500 -1350 0 0 0.2 0.2 {}
+T {short gate pMOS, low threshold at minimum lvt length, conducts where the nMOS is weak near 1.2 V} 500 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -1400 0 0 {name=M33
 L=0.15
 W=2

@@ -116,7 +116,7 @@ Capacitive DAC
    Each side has 512 units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 (496 units) sit on the main top plate. Weights 3, 2 and 1, the LSB unit and a dummy on vrefn (16 units) sit on a sub-array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half. The array is drawn and described below.
 
 Sub-array switch
-   While ``sample`` is high the two sub-array top plates are shorted together, so they hold no differential charge. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.4 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
+   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.4 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
 
 Sampling switch
    A bootstrapped ``nfet_g5v0d10v5`` with a 0.58 pF MIM bootstrap capacitor. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
@@ -183,7 +183,7 @@ comparator noise, estimated from .noise       305 uV         245 uV         358 
 sampled kT/C noise on the difference          41 uV          33 uV          49 uV
 ============================================= ============== ============== ==============
 
-The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.20 LSB, 0.40 LSB and 0.16 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. At ss_cold the converter's sampled difference sits about 1 mV below the DAC deck's, which the design notes record. The converter transient of each corner takes about 150 s of CPU time.
+The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.20 LSB, 0.40 LSB and 0.16 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. The converter transient of each corner takes about 150 s of CPU time.
 
 The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 dBFS with 1193 cycles, with noise and one fixed-seed draw of the unit mismatch, and without a window. The INL and DNL are those of the same draw, against the line through the first and last transitions. The plots show the record's spectrum and the draw's linearity at tt, and are drawn by ``doc/plots.py`` from the adc_model run.
 

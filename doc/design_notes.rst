@@ -190,7 +190,10 @@ Windows past the end of a run
    dac_dnl and the model's DAC deck average their states over windows at fixed times. A window past the end of a shorter run averages to 0 with no error, and one that straddles the end averages what is there, as the case decks in ``tests/cases/dac_dnl_windows`` show. Each deck now finds a value at a time beyond its last window, which fails the run when the transient stops short.
 
 Model's sampled offset at ss_cold
-   On the extracted array model_distance rose to 0.572 LSB at ss_cold, because before the first comparison the converter's sampled difference sat 0.9 mV to 2.1 mV below the model's at four of the five inputs and 0.5 mV above it at +1.2 V. The model's DAC deck switched sample with 1 ns edges where the logic's outputs switch in 0.2 ns, and at ss_cold the sampled offset follows the edge (0.96 mV against 0.72 mV). The deck now uses the logic's edge, and model_distance is 0.404 LSB at ss_cold. About 1 mV remains. It is there before the first comparison, so it is not the comparator's kickback, and neither the comparator's clock, nor enable, nor a longer precharge of the bootstrap capacitors moves the DAC deck's samples. The deck's first sample after power-up reads 1.2 mV larger in magnitude than its second, which follows a conversion, so the sampled value depends on the conversion before it. This is not explained yet.
+   On the extracted array model_distance rose to 0.572 LSB at ss_cold, because before the first comparison the converter's sampled difference sat 0.9 mV to 2.1 mV below the model's at four of the five inputs and 0.5 mV above it at +1.2 V. Two causes were found. The model's DAC deck switched sample with 1 ns edges where the logic's outputs switch in 0.2 ns, and at ss_cold the sampled offset follows the edge (0.96 mV against 0.72 mV), so the deck now uses the logic's edge. The larger cause was in the sub-array switch, as the next note says.
+
+Sub-arrays left apart after tracking
+   The DAC deck's first sample after power-up read 1.2 mV larger in magnitude than its second, which follows a conversion. At ss_cold the standard-threshold short between the sub-arrays (nMOS 1/0.15 um, pMOS 2/0.15 um) barely conducts with the sub-arrays near 0.92 V at 1.62 V and -40 C, and 100 ns of tracking left 44 mV of the previous conversion between them, which reached the top plates as about 1.4 mV once they joined. The short is now a low-threshold gate like the join (nMOS 2/0.15 um, pMOS 4/0.35 um), which equalises the sub-arrays within 10 ns at ss_cold, and the deck's two samples agree within 0.04 mV.
 
 Converter model
 ---------------

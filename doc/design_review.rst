@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. R16 to R20 and R24 and R25 come from the review of the plan for the second speed and the drawn array, R21 to R23 from the review of the switch's redesign, and C7 is a repair of the comparator's offset benches. C8 and C9 are repairs made while the capacitor array was drawn. Rows whose fix is not built yet say so, and ``signoff/pending`` lists the blocks that they wait for. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. R16 to R20 and R24 and R25 come from the review of the plan for the second speed and the drawn array, R21 to R23 from the review of the switch's redesign, and C7 is a repair of the comparator's offset benches. C8 to C10 are repairs made while the capacitor array was drawn. Rows whose fix is not built yet say so, and ``signoff/pending`` lists the blocks that they wait for. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - On the first extracted array, with its 65 fF of top-plate parasitics and the route estimates, 12 units on the sub-array left the input range at 1.2053 V at tt, below the 1.207 V floor.
      - Weight 2 moved to the sub-array, which now fills the two centre columns of the array (16 units).
      - input_range row from dac_dnl on the extracted array at every corner.
+   * - C10
+     - medium
+     - At ss_cold the standard-threshold short between the sub-arrays barely conducts near 0.92 V at 1.62 V and -40 C, so 100 ns of tracking left 44 mV of the previous conversion between them, about 1.4 mV on the top plates once joined, and the model's distance from the transistor codes reached 0.572 LSB on the extracted array.
+     - The short is a low-threshold transmission gate like the join, which equalises the sub-arrays within 10 ns at ss_cold. The model's DAC deck also switches sample with the logic's 0.2 ns edge.
+     - model_distance row from adc_model at every corner, which at ss_cold compares the model with a converter whose every sample follows a conversion.
