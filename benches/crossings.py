@@ -271,8 +271,10 @@ def sources_of(config):
     drawn = [cell["name"] for cell in (config or {}).get("cell", []) if cell.get("layout")]
     if not drawn:
         return "Every block is simulated from its schematic, as in the sign-off run."
-    return (f"As in the sign-off run, {' and '.join(drawn)} is simulated from its extracted layout wherever a bench "
-            "holds it, and the other blocks from their schematics.")
+    verb, layouts, pronoun = ("is", "its extracted layout", "it") if len(drawn) == 1 else (
+        "are", "their extracted layouts", "them")
+    return (f"As in the sign-off run, {' and '.join(drawn)} {verb} simulated from {layouts} wherever a bench "
+            f"holds {pronoun}, and the other blocks from their schematics.")
 
 
 def document(outcomes, config, params, validation):
