@@ -116,7 +116,7 @@ Capacitive DAC
    Each side has 512 units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 (496 units) sit on the main top plate. Weights 3, 2 and 1, the LSB unit and a dummy on vrefn (16 units) sit on a sub-array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half. The array is drawn and described below.
 
 Sub-array switch
-   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.4 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
+   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.5 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
 
 Sampling switch
    A bootstrapped ``nfet_g5v0d10v5`` with a 0.58 pF MIM bootstrap capacitor. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
@@ -145,13 +145,13 @@ one array's mid-scale DNL alone, 3 sigma of 30 samples    -0.22, +0.31   -0.21, 
 one array's top plate with top and sub joined             5.70 pF        6.78 pF        4.75 pF        extracted  dac_array
 one array's largest half settled to 1/4 of its LSB        3.7 to 3.8 ns  3.8 to 7.5 ns  2.7 ns         extracted  dac_array
 input range, half the span between the end transitions    1.214 V        1.217 V        1.209 V        extracted  dac_dnl
-DAC reach against the nominal, at the top plates          0.976          0.980          0.971          extracted  dac_dnl
+DAC reach against the nominal, at the top plates          0.975          0.980          0.970          extracted  dac_dnl
 largest DAC half settled to 1/4 LSB                       2.7 ns         4.4 ns         2.1 ns         extracted  dac_dnl
-sub-array join after the sampling switch is off           1.67 ns        2.44 ns        1.39 ns        extracted  dac_dnl
+sub-array join after the sampling switch is off           1.71 ns        2.46 ns        1.39 ns        extracted  dac_dnl
 five DC codes against their endpoint line                 0.50 LSB       0.50 LSB       0.50 LSB       extracted  adc_dc
-mean current from vdd, vrefp and vrefn                    37.4 uA        39.5 uA        47.2 uA        extracted  adc_dc
-model codes against the transistor codes, five inputs     1 LSB          1 LSB          1 LSB          model      adc_model
-model's unrounded code outside the transistor code        0.20 LSB       0.40 LSB       0.16 LSB       model      adc_model
+mean current from vdd, vrefp and vrefn                    37.4 uA        39.6 uA        47.2 uA        extracted  adc_dc
+model codes against the transistor codes, five inputs     1 LSB          0 LSB          1 LSB          model      adc_model
+model's unrounded code outside the transistor code        0.20 LSB       0.00 LSB       0.16 LSB       model      adc_model
 SNDR at -0.5 dBFS                                         60.4 dB        60.8 dB        60.2 dB        model      adc_model
 ENOB                                                      9.74           9.80           9.71           model      adc_model
 largest INL, one mismatch draw                            0.09 LSB       0.07 LSB       0.04 LSB       model      adc_model
@@ -175,15 +175,15 @@ The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_mode
 ============================================= ============== ============== ==============
 parameter, simulated by adc_model             tt             ss_cold        ff_hot
 ============================================= ============== ============== ==============
-sampling gain, top-plate difference per volt  0.9649         0.9652         0.9638
-sampling offset, top-plate difference         0.02 mV        0.72 mV        0.03 mV
-step of weight 8 after a decision of 1        585.40 mV      587.83 mV      582.30 mV
+sampling gain, top-plate difference per volt  0.9647         0.9657         0.9636
+sampling offset, top-plate difference         0.02 mV        0.02 mV        0.04 mV
+step of weight 8 after a decision of 1        585.27 mV      587.71 mV      582.17 mV
 comparator offset, extracted                  -0.05 mV       -0.05 mV       -0.05 mV
 comparator noise, estimated from .noise       305 uV         245 uV         358 uV
 sampled kT/C noise on the difference          41 uV          33 uV          49 uV
 ============================================= ============== ============== ==============
 
-The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.20 LSB, 0.40 LSB and 0.16 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. The converter transient of each corner takes about 150 s of CPU time.
+The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.20 LSB and 0.16 LSB at most outside the transistor code's interval at tt and ff_hot, inside the design target of 0.5 LSB, and at ss_cold every code agrees. The converter transient of each corner takes about 100 s to 120 s of CPU time.
 
 The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 dBFS with 1193 cycles, with noise and one fixed-seed draw of the unit mismatch, and without a window. The INL and DNL are those of the same draw, against the line through the first and last transitions. The plots show the record's spectrum and the draw's linearity at tt, and are drawn by ``doc/plots.py`` from the adc_model run.
 

@@ -193,7 +193,7 @@ Model's sampled offset at ss_cold
    On the extracted array model_distance rose to 0.572 LSB at ss_cold, because before the first comparison the converter's sampled difference sat 0.9 mV to 2.1 mV below the model's at four of the five inputs and 0.5 mV above it at +1.2 V. Two causes were found. The model's DAC deck switched sample with 1 ns edges where the logic's outputs switch in 0.2 ns, and at ss_cold the sampled offset follows the edge (0.96 mV against 0.72 mV), so the deck now uses the logic's edge. The larger cause was in the sub-array switch, as the next note says.
 
 Sub-arrays left apart after tracking
-   The DAC deck's first sample after power-up read 1.2 mV larger in magnitude than its second, which follows a conversion. At ss_cold the standard-threshold short between the sub-arrays (nMOS 1/0.15 um, pMOS 2/0.15 um) barely conducts with the sub-arrays near 0.92 V at 1.62 V and -40 C, and 100 ns of tracking left 44 mV of the previous conversion between them, which reached the top plates as about 1.4 mV once they joined. The short is now a low-threshold gate like the join (nMOS 2/0.15 um, pMOS 4/0.35 um), which equalises the sub-arrays within 10 ns at ss_cold, and the deck's two samples agree within 0.04 mV.
+   The DAC deck's first sample after power-up read 1.2 mV larger in magnitude than its second, which follows a conversion. At ss_cold the standard-threshold short between the sub-arrays (nMOS 1/0.15 um, pMOS 2/0.15 um) barely conducts with the sub-arrays near 0.92 V at 1.62 V and -40 C, and 100 ns of tracking left 44 mV of the previous conversion between them, which reached the top plates as about 1.4 mV once they joined. The short is now a low-threshold gate like the join (nMOS 2/0.15 um, pMOS 4/0.35 um), which equalises the sub-arrays within 10 ns at ss_cold, and the deck's two samples agree within 0.04 mV. model_distance at ss_cold is now 0.00 LSB, every code agreeing.
 
 Converter model
 ---------------

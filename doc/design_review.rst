@@ -201,4 +201,4 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - At ss_cold the standard-threshold short between the sub-arrays barely conducts near 0.92 V at 1.62 V and -40 C, so 100 ns of tracking left 44 mV of the previous conversion between them, about 1.4 mV on the top plates once joined, and the model's distance from the transistor codes reached 0.572 LSB on the extracted array.
      - The short is a low-threshold transmission gate like the join, which equalises the sub-arrays within 10 ns at ss_cold. The model's DAC deck also switches sample with the logic's 0.2 ns edge.
-     - model_distance row from adc_model at every corner, which at ss_cold compares the model with a converter whose every sample follows a conversion.
+     - model_distance row from adc_model at every corner, which at ss_cold compares the model with a converter whose every sample follows a conversion. It gives 0.00 LSB at ss_cold, against 0.572 LSB before the repair.

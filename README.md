@@ -33,10 +33,10 @@ The comparator and the capacitor array are drawn, and every bench simulates thei
 | input range, half the span between the end transitions | 1.207 to 1.220 V | 1.214 V | 1.217 V | 1.209 V | extracted | dac_dnl |
 | largest DAC half settled to 1/4 LSB | 12 ns max | 2.7 ns | 4.4 ns | 2.1 ns | extracted | dac_dnl |
 | five DC codes against their endpoint line | 1 LSB at tt, 2 LSB | 0.50 LSB | 0.50 LSB | 0.50 LSB | extracted | adc_dc |
-| current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 37.4 uA | 39.5 uA | 47.2 uA | extracted | adc_dc |
+| current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 37.4 uA | 39.6 uA | 47.2 uA | extracted | adc_dc |
 | -1.5 V, +1.5 V and then 0.7 mV converted | 0, 1023, 512 | 0, 1023, 512 | | | extracted | adc_overrange |
-| model codes against transistor codes, five inputs | 1 LSB max | 1 LSB | 1 LSB | 1 LSB | model | adc_model |
-| model's unrounded code outside the transistor code | 0.5 LSB max | 0.20 LSB | 0.40 LSB | 0.16 LSB | model | adc_model |
+| model codes against transistor codes, five inputs | 1 LSB max | 1 LSB | 0 LSB | 1 LSB | model | adc_model |
+| model's unrounded code outside the transistor code | 0.5 LSB max | 0.20 LSB | 0.00 LSB | 0.16 LSB | model | adc_model |
 | SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.4 dB | 60.8 dB | 60.2 dB | model | adc_model |
 | ENOB, largest INL and DNL of one mismatch draw | | 9.74, 0.09 LSB, 0.09 LSB | 9.80, 0.07 LSB, 0.06 LSB | 9.71, 0.04 LSB, 0.04 LSB | model | adc_model |
 | codes of 1.2016 V at 2 MS/s, at 250 kS/s after seven idle frames and at 2 MS/s again, largest minus smallest | 1 LSB max | 0 LSB (1019 each) | 0 LSB (1017 each) | 0 LSB (1021 each) | extracted | adc_rate |
