@@ -123,11 +123,14 @@ Straps over bare row gaps
 Edge octets short again
    After the bridges went, the edge octets still carried about 0.008 fF less a unit, because their inner neighbour's top-plate metal was missing on the outer side. A copy on vss in the ring column could not stand in for it. The top-plate wire in every gap beside the top plates, the ring's included, gives every column the same neighbour.
 
+Via enclosures at the sheets
+   Magic's via2.4a and via.5a and KLayout's via2.5 and via.5a flagged the first metal 2 sheets, whose arm ended at the via2 and whose metal 1 tracks ended at their top via1. The arm now runs 0.23 um past the via2 and each track 0.085 um past its top via1.
+
 Floating dummies in the top row
    The first metal 2 bar that joins the top ring row missed the corner vias and left 64 dummies floating, which LVS found. The bar now spans them.
 
 Range below its floor on the extraction
-   With weights 3 and 1, the LSB unit and the dummy (12 units) on the sub-array, the extracted array's 70 fF of top-plate parasitics and the route estimates left the input range at 1.2053 V at tt, below the 1.207 V floor. Weight 2 moved to the sub-array, which now fills the two centre columns (16 units), and the range is 1.2138 V, 1.2173 V and 1.2087 V at tt, ss_cold and ff_hot.
+   With weights 3 and 1, the LSB unit and the dummy (12 units) on the sub-array, the first extracted array's 65 fF of top-plate parasitics and the route estimates left the input range at 1.2053 V at tt, below the 1.207 V floor. Weight 2 moved to the sub-array, which now fills the two centre columns (16 units), and the range is 1.2138 V, 1.2173 V and 1.2087 V at tt, ss_cold and ff_hot.
 
 Array bench reset too weak
    dac_array resets the top plate through a transmission gate. At 10 um the gate reached only 0.894 V at ss_cold, and its own capacitance added about 58 fF to the measured top-plate capacitance. It is now 20 um, and a replica gate open at its far end takes the same common-mode step, so its charge is taken off the total.
@@ -188,6 +191,9 @@ Join measured against a parameter
 
 Windows past the end of a run
    dac_dnl and the model's DAC deck average their states over windows at fixed times. A window past the end of a shorter run averages to 0 with no error, and one that straddles the end averages what is there, as the case decks in ``tests/cases/dac_dnl_windows`` show. Each deck now finds a value at a time beyond its last window, which fails the run when the transient stops short.
+
+Window guard on a vector not saved
+   The first guard in the model's DAC deck found its value on v(vdd_source), which that deck does not save, and every adc_model run stopped with "no such vector". It now finds v(vinp), which the deck saves.
 
 Model's sampled offset at ss_cold
    On the extracted array model_distance rose to 0.572 LSB at ss_cold, because before the first comparison the converter's sampled difference sat 0.9 mV to 2.1 mV below the model's at four of the five inputs and 0.5 mV above it at +1.2 V. Two causes were found. The model's DAC deck switched sample with 1 ns edges where the logic's outputs switch in 0.2 ns, and at ss_cold the sampled offset follows the edge (0.96 mV against 0.72 mV), so the deck now uses the logic's edge. The larger cause was in the sub-array switch, as the next note says.
