@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := albite_comparator albite_bootstrap_switch albite_driver albite_subarray_switch
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cdac cosim layout converter crossings test signoff check clean
+.PHONY: all netlists cdac cosim layout converter sine crossings test signoff check clean
 
 all: netlists cdac cosim layout
 
@@ -42,7 +42,7 @@ build/cosim/albite_sar_cosim.so: $(COSIM_SOURCES)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-LAYOUTS := albite_comparator albite_cdac_array
+LAYOUTS := albite_comparator albite_cdac_array albite_bootstrap_switch
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -63,9 +63,35 @@ converter: all
 	signoff sim signoff/albite.toml adc_dc --corner tt
 	@grep -E '^(input_mv|code) ' build/signoff/albite.sim.adc_dc/spec/adc_dc/tt/post.log
 
-# not part of CI: about a quarter of an hour on three cores
+SINE_CORNERS := tt ss_cold ff_hot
+SINE_CONFIG := build/sine/albite_sine.toml
+
+# Not part of CI: 64 us of transient a corner, about 45 CPU minutes at tt, with the corners in
+# parallel on one core each. A scratch configuration adds the bench to signoff/albite.toml, so it
+# runs on the sign-off's extractions and corners. signoff stops a run after its minutes, whose
+# default of 30 is too short here. SINE_CONVERSIONS=16 SINE_CORNERS=tt gives a short trial.
+sine: all
+	mkdir -p build/sine
+	printf '%s\n' 'include = "signoff/albite.toml"' '' '[[bench]]' 'name = "adc_sine"' \
+		'deck = "benches/adc_sine.sp"' 'post = "python3 benches/adc_sine.py"' 'minutes = 240' > $(SINE_CONFIG)
+	signoff validate $(SINE_CONFIG)
+	@status=0; pids=(); \
+	for corner in $(SINE_CORNERS); do \
+		signoff sim $(SINE_CONFIG) adc_sine --corner $$corner --samples 0 -j 1 --out build/sine/$$corner \
+			$(if $(SINE_CONVERSIONS),--at conversions=$(SINE_CONVERSIONS)) > build/sine/$$corner.log 2>&1 & \
+		pids+=($$!); \
+	done; \
+	for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for corner in $(SINE_CORNERS); do cat build/sine/$$corner.log; done; \
+	echo; \
+	$(PYTHON) benches/adc_sine.py --table $(SINE_CORNERS:%=build/sine/%) || status=1; \
+	exit $$status
+
+# Not part of CI: about 20 minutes on three cores. CROSSINGS_BENCHES and CROSSINGS_CORNERS,
+# lists with commas, run a part, whose page goes to build/crossings in place of doc/crossings.rst.
 crossings: all
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(if $(CROSSINGS_BENCHES),--bench $(CROSSINGS_BENCHES)) \
+		$(if $(CROSSINGS_CORNERS),--corner $(CROSSINGS_CORNERS))
 
 test: all
 	$(PYTHON) -m pytest -q tests

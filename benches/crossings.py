@@ -1,7 +1,6 @@
+import argparse
 import concurrent.futures
 import dataclasses
-import os
-import re
 import subprocess
 import sys
 import time
@@ -9,11 +8,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SIGNOFF_CONFIG = ROOT / "signoff" / "albite.toml"
 FOLDER = ROOT / "build" / "crossings"
-CONFIG = FOLDER / "albite_crossings.toml"
 RUNS = FOLDER / "runs"
 DOCUMENT = ROOT / "doc" / "crossings.rst"
+PART_DOCUMENT = FOLDER / "crossings.rst"
 WORKERS = 3
 
 
@@ -35,196 +33,103 @@ CROSSINGS = [
     Corner("ss_hot", "ss", 1.62, 85),
 ]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
-
-BLOCKS = {
-    "comparator_delay": "comparator",
-    "dac_dnl": "DAC, drivers, sub-array switch and sampling switches",
-    "adc_dc": "whole converter",
-    "comparator_offset": "comparator",
-}
-CROSSING_BENCHES = ["comparator_delay", "dac_dnl", "adc_dc"]
-MISMATCH_BENCHES = ["comparator_offset", "dac_dnl"]
-
 PROCESS_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast", "sf": "slow n, fast p", "fs": "fast n, slow p"}
 
 
+@dataclasses.dataclass(frozen=True)
+class Configuration:
+    source: str
+    scratch: str
+
+
+CONVERTER = Configuration("signoff/albite.toml", "build/crossings/albite_crossings.toml")
+SWITCH = Configuration("signoff/albite_bootstrap_switch.toml", "build/crossings/albite_bootstrap_switch_crossings.toml")
+CONFIGURATIONS = [CONVERTER, SWITCH]
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    name: str
+    block: str
+    configuration: Configuration
+    mismatch: bool = False
+
+
+# longest first, so that the three workers finish together
+BENCHES = [
+    Bench("dac_dnl", "DAC, drivers, sub-array switch and sampling switches", CONVERTER, mismatch=True),
+    Bench("adc_dc", "whole converter", CONVERTER),
+    Bench("switch_sine", "sampling switches alone, into the sampling capacitance", SWITCH),
+    Bench("comparator_offset", "comparator", CONVERTER, mismatch=True),
+    Bench("dac_dnl", "DAC, drivers, sub-array switch and sampling switches", CONVERTER),
+    Bench("comparator_delay", "comparator", CONVERTER),
+]
+
+
 @dataclasses.dataclass
-class Job:
-    bench: str
+class Run:
+    bench: Bench
     corner: str
-    mismatch: bool
+    status: int | None = None
+    output: str = ""
+    minutes: float = 0.0
 
     @property
     def name(self):
-        return f"{self.bench}.{self.corner}" + ".mismatch" * self.mismatch
-
-    @property
-    def out(self):
-        return RUNS / self.name
-
-    @property
-    def log(self):
-        return RUNS / f"{self.name}.log"
+        return f"{self.bench.name}.{self.corner}" + ".mismatch" * self.bench.mismatch
 
     def command(self):
-        words = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), self.bench, "--corner", self.corner,
-                 "-j", "1", "--out", str(self.out.relative_to(ROOT))]
-        return words if self.mismatch else words + ["--samples", "0"]
-
-
-@dataclasses.dataclass
-class Outcome:
-    job: Job
-    status: int | None = None
-    seconds: float = 0.0
-    output: str = ""
-    groups: dict = dataclasses.field(default_factory=dict)
-    failures: dict = dataclasses.field(default_factory=dict)
-    rows: dict = dataclasses.field(default_factory=dict)
-    problem: str = ""
+        words = ["signoff", "sim", self.bench.configuration.scratch, self.bench.name, "--corner", self.corner,
+                 "-j", "1", "--out", f"build/crossings/runs/{self.name}"]
+        return words if self.bench.mismatch else words + ["--samples", "0"]
 
 
 def read_toml(path):
-    with open(path, "rb") as stream:
+    with open(ROOT / path, "rb") as stream:
         return tomllib.load(stream)
 
 
-def locked_corners(signoff):
-    included = read_toml(ROOT / signoff["include"])
-    return {corner["name"]: corner for corner in included.get("corner", [])}
+def included_corners(path):
+    """The corners of a configuration and of the files that it includes, by name."""
+    settings = read_toml(path)
+    corners = {}
+    included = settings.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        corners |= included_corners(other)
+    return corners | {corner["name"]: corner for corner in settings.get("corner", [])}
 
 
-def corner_table(corner, params):
-    lines = ["", "[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"',
-             f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
-    if corner.passives != "nominal":
-        lines += [f'res = "{corner.passives}"', f'cap = "{corner.passives}"']
-    values = ", ".join(f"{name} = {value}" for name, value in params.items())
-    return lines + [f"params = {{{values}}}"]
-
-
-def write_config(params):
-    # The sign-off configuration is copied as it stands at each run, so cells, layouts and
-    # benches follow it, and the crossings are appended as corners of its own.
-    text = SIGNOFF_CONFIG.read_text()
-    lines = [text.rstrip("\n"), "", "# crossings of the specification's ranges, run by benches/crossings.py"]
+def write_configuration(configuration, params):
+    lines = [f'include = "{configuration.source}"', ""]
     for corner in CROSSINGS:
-        lines += corner_table(corner, params)
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(lines) + "\n")
+        lines += ["[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"',
+                  f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
+        if corner.passives != "nominal":
+            lines += [f'res = "{corner.passives}"', f'cap = "{corner.passives}"']
+        values = ", ".join(f"{name} = {value:g}" for name, value in params.items())
+        lines += [f"params = {{{values}}}", ""]
+    (ROOT / configuration.scratch).write_text("\n".join(lines))
 
 
-def validate():
-    result = subprocess.run(["signoff", "validate", str(CONFIG.relative_to(ROOT))], cwd=ROOT,
-                            capture_output=True, text=True)
-    return result.returncode, (result.stdout + result.stderr).strip()
-
-
-def parse(outcome):
-    bench, corner = outcome.job.bench, outcome.job.corner
-    summary = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?P<more>[^:]*): (?P<rest>.*)$")
-    figure = re.compile(r"^(\w+)=(\S+(?: ?\(sigma [^)]*\))?)$")
-    for line in outcome.output.splitlines():
-        if line.startswith("row "):
-            name, _, rest = line[4:].partition(", ")
-            status, _, text = rest.partition(": ")
-            outcome.rows[name] = (status, text)
-            continue
-        found = summary.match(line)
-        if not found:
-            continue
-        label = "mismatch" if "mismatch" in found["more"] else "nominal"
-        words = re.sub(r" and \d+ more$", "", found["rest"]).split(", ")
-        pairs = [figure.match(word) for word in words]
-        if all(pairs):
-            outcome.groups[label] = {pair[1]: pair[2] for pair in pairs}
-        else:
-            outcome.failures[label] = found["rest"]
-    if "nominal" in outcome.groups:
-        outcome.groups["nominal"] = every_value(outcome.job, outcome.groups["nominal"])
-    if outcome.status != 0 and not outcome.groups and not outcome.failures:
-        tail = [line for line in outcome.output.splitlines() if line.strip()][-3:]
-        outcome.problem = " ".join(tail) or f"signoff sim exited with {outcome.status} and printed nothing"
-
-
-def every_value(job, summary):
-    # signoff sim sums up a figure printed more than once as its least and greatest value, so
-    # read each such figure's values back from the run's own logs, in the order printed.
-    folder = job.out / "spec" / job.bench / job.corner
-    printed = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                found = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-                if found and found[1] in summary:
-                    printed.setdefault(found[1], []).append(found[2])
-    values = dict(summary)
-    for name, text in summary.items():
-        numbers = printed.get(name, [])
-        if ".." in text and len(numbers) > 1:
-            try:
-                values[name] = ", ".join(f"{float(number):.5g}" for number in numbers)
-            except ValueError:
-                continue
-    return values
-
-
-def run(job):
-    outcome = Outcome(job)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.monotonic()
+def validate(configuration):
     try:
-        result = subprocess.run(job.command(), cwd=ROOT, env=environment, capture_output=True, text=True)
-        outcome.status = result.returncode
-        outcome.output = result.stdout + result.stderr
+        result = subprocess.run(["signoff", "validate", configuration.scratch], cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
-        outcome.status = -1
-        outcome.output = f"signoff sim could not start: {error}"
-    outcome.seconds = time.monotonic() - start
-    job.log.write_text(" ".join(job.command()) + "\n\n" + outcome.output)
+        return -1, f"signoff validate could not start: {error}"
+    return result.returncode, (result.stdout + result.stderr).rstrip()
+
+
+def start(run):
+    began = time.monotonic()
     try:
-        parse(outcome)
-    except (OSError, ValueError) as error:
-        outcome.problem = f"its output could not be read: {error}"
-    print(f"{job.name}: exit {outcome.status} after {outcome.seconds / 60:.1f} min", flush=True)
-    return outcome
-
-
-def plan():
-    # longest first, so that three workers finish together
-    jobs = [Job("dac_dnl", corner, True) for corner in MISMATCH_CORNERS]
-    jobs += [Job("adc_dc", corner.name, False) for corner in CROSSINGS]
-    jobs += [Job("comparator_offset", corner, True) for corner in MISMATCH_CORNERS]
-    jobs += [Job(bench, corner.name, False) for bench in ("dac_dnl", "comparator_delay") for corner in CROSSINGS]
-    return jobs
-
-
-def rows_of(config):
-    rows = {}
-    for source in (read_toml(ROOT / config["include"]), config):
-        for row in source.get("spec", []):
-            rows[row["name"]] = row
-    return rows
-
-
-def limit_of(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    words = []
-    if "min" in row and "max" in row:
-        words.append(f"from {row['min']:g} to {row['max']:g}{unit}")
-    elif "min" in row:
-        words.append(f"at least {row['min']:g}{unit}")
-    elif "max" in row:
-        words.append(f"at most {row['max']:g}{unit}")
-    text = " ".join(words) or "none"
-    if row.get("statistic", "worst") != "worst":
-        text = f"{row['statistic']} {text}"
-    return text
-
-
-def held_at(row, corner):
-    return not row.get("corners") or corner in row["corners"]
+        result = subprocess.run(run.command(), cwd=ROOT, capture_output=True, text=True)
+        run.status, run.output = result.returncode, (result.stdout + result.stderr).rstrip()
+    except OSError as error:
+        run.status, run.output = -1, f"signoff sim could not start: {error}"
+    run.minutes = (time.monotonic() - began) / 60
+    (RUNS / f"{run.name}.log").write_text(" ".join(run.command()) + "\n\n" + run.output + "\n")
+    print(f"{run.name}: signoff sim exited with {run.status} after {run.minutes:.1f} min", flush=True)
+    return run
 
 
 def table(header, lines):
@@ -238,219 +143,159 @@ def table(header, lines):
     return [rule, format(cells[0]), rule, *(format(line) for line in cells[1:]), rule, ""]
 
 
-def judged(outcomes, rows):
-    found = []
-    for outcome in outcomes:
-        job = outcome.job
-        mine = [name for name, row in rows.items() if row.get("figure", "").startswith(job.bench + ".")
-                and (job.mismatch or not row.get("samples"))]
-        for name in mine:
-            row = rows[name]
-            status, text = outcome.rows.get(name, ("not measured", outcome.problem or "signoff sim printed no line for this row"))
-            worst = text.split(" (")[0] if status.startswith(("met", "missed", "measured")) else text
-            if status.startswith("not measured"):
-                verdict = "failed"
-            elif not held_at(row, job.corner):
-                verdict = f"not held here ({', '.join(row['corners'])} only)"
-            else:
-                verdict = "pass" if status.startswith("met") else "miss"
-            found.append((job, name, limit_of(row), worst, verdict))
-    return found
+def literal(text):
+    return ["::", "", *("    " + line if line else "" for line in text.split("\n")), ""]
 
 
-def figure_limits(rows, bench):
-    limits = {}
-    for row in rows.values():
-        source, _, figure = row.get("figure", "").partition(".")
-        if source == bench:
-            limits.setdefault(figure, []).append(limit_of(row) + f" ({row['name']})")
-    return limits
+def revision():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return "an unknown revision"
+    if commit.returncode:
+        return "an unknown revision"
+    return f"revision {commit.stdout.strip()}" + " with uncommitted changes" * bool(changes.stdout.strip())
 
 
-def sources_of(config):
-    drawn = [cell["name"] for cell in (config or {}).get("cell", []) if cell.get("layout")]
-    if not drawn:
-        return "Every block is simulated from its schematic, as in the sign-off run."
-    verb, layouts, pronoun = ("is", "its extracted layout", "it") if len(drawn) == 1 else (
-        "are", "their extracted layouts", "them")
-    return (f"As in the sign-off run, {' and '.join(drawn)} {verb} simulated from {layouts} wherever a bench "
-            f"holds {pronoun}, and the other blocks from their schematics.")
+def unused_benches(configuration):
+    try:
+        settings = read_toml(configuration.source)
+    except (OSError, tomllib.TOMLDecodeError):
+        return []
+    chosen = {bench.name for bench in BENCHES if bench.configuration is configuration}
+    return [entry["name"] for entry in settings.get("bench", []) if entry.get("name") not in chosen]
 
 
-def document(outcomes, config, params, validation):
-    rows = rows_of(config) if config else {}
-    lines = [".. generated by benches/crossings.py; do not edit", "", "Corner crossings", "================", ""]
+def document(runs, validations, params, locked, whole):
+    lines = [".. generated by benches/crossings.py from the runs that it made; do not edit", "",
+             "Corner crossings", "================", ""]
     lines += [
-        "The locked corners pair the slow transistors with the low supply and the cold, and the fast ones with "
-        "the high supply and the heat. Before the corners count as closed, the specification asks for each "
-        "block's shortest bench to be run once, outside CI, at the crossings that its ranges allow: slow and cold, "
-        "fast and hot at the low supply, and the passives against the transistors. A block that stops working "
-        "or misses a row there is mended and the case kept as a row, or it is listed here.",
+        "The locked corners pair the slow transistors with the low supply and the cold, and the fast ones with the "
+        "high supply and the heat. Before the corners count as closed, each block's shortest bench is run once, "
+        "outside CI, at the crossings that the specification's ranges allow. These are slow and cold with the "
+        "passives low, fast and hot at the low supply, fast and hot with the passives high, the two skewed "
+        "processes when cold, and slow and hot. A block that stops working or misses a row there is mended and the "
+        "case kept as a row, or it is listed here.",
         "",
-        "This page is written by ``make crossings``, which runs every bench below and records every figure that "
-        "it printed, misses and failed runs included. " + sources_of(config),
+        f"This page is written by ``make crossings`` (``benches/crossings.py``) on {revision()}. The script "
+        "chooses the benches and corners, starts the runs and copies what ``signoff sim`` printed. Every figure "
+        "and verdict below is the command's own.",
         "",
         "Corners",
         "-------",
         "",
     ]
-    references = ", ".join(f"{name} {value:g} V" for name, value in params.items())
     corner_lines = [(corner.name, PROCESS_WORDS[corner.process], f"{corner.vdd:g} V", f"{corner.temp:g} C",
                      corner.passives) for corner in CROSSINGS]
-    locked = locked_corners(config) if config else {}
     for name in MISMATCH_CORNERS:
         corner = locked.get(name, {})
         corner_lines.append((name, PROCESS_WORDS.get(corner.get("process"), "unknown"), f"{corner.get('vdd', 0):g} V",
                              f"{corner.get('temp', 0):g} C", corner.get("res", "nominal")))
     lines += table(("corner", "transistors", "vdd", "temperature", "resistors and MIM"), corner_lines)
+    references = ", ".join(f"{name} {value:g} V" for name, value in params.items())
     lines += [
-        f"Every corner holds the references and common mode of the locked corners ({references}). The first six "
-        f"are the crossings. {' and '.join(MISMATCH_CORNERS)} are the locked extremes, where the two mismatch "
-        "benches run their samples. The sign-off run covers the locked corners with every bench, so the "
-        "crossings' benches are not repeated there.",
+        f"Every crossing holds the references and common mode of the locked corners ({references}). "
+        f"{' and '.join(MISMATCH_CORNERS)} are the locked extremes, where the two mismatch benches run their "
+        "samples. The sign-off runs cover the locked corners with every bench, so the crossings' benches are not "
+        "repeated there.",
         "",
         "Benches",
         "-------",
         "",
     ]
-    bench_lines = [(bench, BLOCKS[bench], "the six crossings", "none") for bench in CROSSING_BENCHES]
-    for bench in MISMATCH_BENCHES:
-        counts = sorted({row["samples"] for row in rows.values()
-                         if row.get("samples") and row.get("figure", "").startswith(bench + ".")})
-        bench_lines.append((bench, BLOCKS[bench], " and ".join(MISMATCH_CORNERS),
-                            ", ".join(map(str, counts)) or "none"))
-    lines += table(("bench", "block", "corners", "mismatch samples"), bench_lines)
-    benches = [entry["name"] for entry in config.get("bench", [])] if config else []
-    skipped = [name for name in benches if name not in BLOCKS]
-    missing = sorted({row["figure"].partition(".")[0] for row in rows.values()
-                      if row.get("figure", "").partition(".")[0] not in benches})
-    if skipped:
-        lines += [f"The other benches of the sign-off configuration are not run here: {', '.join(skipped)}. "
-                  "The crossings take only the shortest bench of each block, and the mismatch benches.", ""]
-    if missing:
-        lines += [f"Rows whose bench does not exist yet are not run: {', '.join(missing)}.", ""]
+    bench_lines = [(bench.name, bench.block, bench.configuration.source,
+                    " and ".join(MISMATCH_CORNERS) if bench.mismatch else "the six crossings",
+                    "the rows' own" if bench.mismatch else "none")
+                   for bench in sorted(BENCHES, key=lambda bench: (bench.mismatch, bench.name))]
+    lines += table(("bench", "block", "configuration", "corners", "mismatch samples"), bench_lines)
+    for configuration in CONFIGURATIONS:
+        if skipped := unused_benches(configuration):
+            lines += [f"The other benches of ``{configuration.source}`` are not run here: {', '.join(skipped)}. The "
+                      "crossings take the shortest bench of each block and the two mismatch benches, and the others "
+                      "run at the locked corners in the sign-off.", ""]
     lines += [
-        "Each run is one ``signoff sim`` of a configuration that is the sign-off configuration as it stands, with "
-        "the crossings added as corners. It is written into the build folder at the start of every run and is "
-        "never run by CI. Each run has its own output folder, so no two runs share one. At most three run at "
-        "once, each on one core.",
+        "Each configuration is a scratch file in ``build/crossings`` that includes the sign-off configuration as it "
+        "stands, with its locked limits, and adds the six crossings as corners. It is written at the start of every "
+        "run and CI never reads it. switch_sine belongs to the switch's own configuration, and so has a scratch "
+        "configuration of its own. It is run at the crossings because a slow device at 85 C may track more slowly "
+        "than at -40 C. Each run has its own output folder, and at most three run at once, each on one core.",
         "",
         "::",
         "",
-        "    signoff sim build/crossings/albite_crossings.toml BENCH --corner CORNER -j 1 \\",
+        "    signoff sim build/crossings/CONFIGURATION.toml BENCH --corner CORNER -j 1 \\",
         "        --out build/crossings/runs/BENCH.CORNER --samples 0",
         "",
-        "The mismatch runs leave out ``--samples 0`` and write to ``BENCH.CORNER.mismatch``.",
+        "The mismatch runs leave out ``--samples 0``, so that each row draws its own samples, and write to "
+        "``BENCH.CORNER.mismatch``. signoff sim exits with 0 when every run gave its figures and every row was met, "
+        "with 1 when a run failed or a row was missed, and with 2 when it could not read the configuration.",
         "",
     ]
+    if not whole:
+        lines += ["Only part of the benches and corners was run for this page.", ""]
 
     lines += ["Runs", "----", ""]
-    if validation[0] != 0:
-        lines += ["The generated configuration did not validate, so no bench was run. signoff printed:", "", "::", ""]
-        lines += ["    " + line for line in validation[1].splitlines()] + [""]
-    run_lines = []
-    for outcome in outcomes:
-        job = outcome.job
-        if outcome.status is None:
-            result = "not run"
-        elif outcome.problem:
-            result = f"failed: {outcome.problem}"
-        elif outcome.failures:
-            result = "failed: " + "; ".join(f"{label} {text}" for label, text in outcome.failures.items())
-        elif not outcome.groups:
-            result = "failed: no figure was printed"
-        else:
-            result = "figures printed" + (", a row missed" if outcome.status else "")
-        run_lines.append((job.bench, job.corner, "yes" if job.mismatch else "no", result))
-    lines += table(("bench", "corner", "mismatch", "outcome"), run_lines)
+    for configuration, (status, output) in validations.items():
+        if status:
+            lines += [f"``signoff validate {configuration.scratch}`` exited with {status}, so its benches were not "
+                      "run. It printed:", ""] + literal(output)
+    lines += table(("bench", "corner", "samples", "signoff sim exit status"),
+                   [(run.bench.name, run.corner, "the rows'" if run.bench.mismatch else "none",
+                     "not run" if run.status is None else run.status) for run in runs])
 
-    lines += ["Rows", "----", ""]
-    found = judged(outcomes, rows)
-    lines += [
-        "Each row of the specification that a bench above measures is judged by ``signoff sim`` against its "
-        "limit. A row that the specification sets at the typical corner only is shown with its figure and "
-        "not held. The worst value is the one nearest its limit, and a row with a statistic shows that "
-        "statistic over the samples.",
-        "",
-    ]
-    lines += table(("bench", "corner", "row", "limit", "worst", "verdict"),
-                   [(job.bench, job.corner + " mismatch" * job.mismatch, name, limit, worst, verdict)
-                    for job, name, limit, worst, verdict in found])
-    misses = [f"{name} at {job.corner}" for job, name, _, _, verdict in found if verdict == "miss"]
-    failures = [f"{name} at {job.corner}" for job, name, _, _, verdict in found if verdict == "failed"]
-    if misses:
-        lines += [f"Missed: {', '.join(misses)}.", ""]
-    if failures:
-        lines += [f"Not measured: {', '.join(failures)}.", ""]
-    if not misses and not failures and found:
-        lines += ["Every row held at these corners was met.", ""]
-
-    lines += [
-        "Printed figures",
-        "---------------",
-        "",
-        "These are all the figures that each bench printed, in its own units. A figure printed more than once "
-        "in a run lists its values in the order printed. Over mismatch samples a figure shows its least and "
-        "greatest value and the sigma of the samples. The limit column names the row that holds the figure, "
-        "if any.",
-        "",
-    ]
-    for bench in dict.fromkeys(outcome.job.bench for outcome in outcomes):
-        limits = figure_limits(rows, bench)
-        for mismatch in (False, True):
-            mine = [outcome for outcome in outcomes if outcome.job.bench == bench and outcome.job.mismatch == mismatch]
-            columns = [(outcome, label) for outcome in mine for label in ("nominal", "mismatch")
-                       if label in outcome.groups or label in outcome.failures
-                       or (label == "nominal" and not outcome.groups and not outcome.failures)]
-            if not columns:
-                continue
-            title = f"{bench} with mismatch samples" if mismatch else f"{bench} at the crossings"
-            lines += [title, "~" * len(title), ""]
-            names = list(dict.fromkeys(name for outcome, label in columns for name in outcome.groups.get(label, {})))
-            header = ["figure", "limit"] + [outcome.job.corner + " samples" * (label == "mismatch") for outcome, label in columns]
-            body = []
-            for name in names:
-                body.append([name, "; ".join(limits.get(name, ["none"]))]
-                            + [outcome.groups.get(label, {}).get(name, "failed" if label not in outcome.groups else "not printed")
-                               for outcome, label in columns])
-            if not names:
-                body.append(["none", "", *["failed" for _ in columns]])
-            lines += table(header, body)
-    DOCUMENT.write_text("\n".join(lines).rstrip("\n") + "\n")
-    return misses, failures
+    lines += ["Records", "-------", "", "Each block below is a command as it was run and all that it printed.", ""]
+    for bench in BENCHES:
+        mine = [run for run in runs if run.bench is bench and run.status is not None]
+        if not mine:
+            continue
+        title = f"{bench.name} with mismatch samples" if bench.mismatch else f"{bench.name} at the crossings"
+        lines += [title, "~" * len(title), ""]
+        for run in mine:
+            lines += literal("$ " + " ".join(run.command()) + "\n" + (run.output or "(nothing)")
+                             + f"\n(exit status {run.status})")
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def main():
-    start = time.monotonic()
-    config, params = None, {}
-    try:
-        signoff = read_toml(SIGNOFF_CONFIG)
-        params = locked_corners(signoff)["tt"]["params"]
-        write_config(params)
-        config = read_toml(CONFIG)
-        validation = validate()
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        validation = (1, f"{type(error).__name__}: {error}")
-    outcomes = [Outcome(job) for job in plan()]
-    if validation[0] == 0:
-        RUNS.mkdir(parents=True, exist_ok=True)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            outcomes = list(pool.map(run, plan()))
-    else:
-        print(validation[1], file=sys.stderr)
-    order = {(bench, mismatch): index for index, (bench, mismatch) in enumerate(
-        [(bench, False) for bench in CROSSING_BENCHES] + [(bench, True) for bench in MISMATCH_BENCHES])}
-    outcomes.sort(key=lambda outcome: order[(outcome.job.bench, outcome.job.mismatch)])
-    misses, failures = document(outcomes, config, params, validation)
-    broken = [outcome.job.name for outcome in outcomes if outcome.status is None or outcome.problem
-              or outcome.failures or not outcome.groups]
-    print(f"wrote {DOCUMENT.relative_to(ROOT)} after {(time.monotonic() - start) / 60:.1f} min")
-    for words, names in (("runs failed", broken), ("rows missed", misses), ("rows not measured", failures)):
-        if names:
-            print(f"{len(names)} {words}: {', '.join(names)}")
-    # A miss is the page's to list, but a run that gave no figure judged nothing, so it fails the target.
-    return 1 if validation[0] or broken or failures else 0
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Run the corner crossings and record what signoff sim printed.")
+    parser.add_argument("--bench", help="these benches only, with commas between them")
+    parser.add_argument("--corner", help="these corners only, with commas between them")
+    options = parser.parse_args(arguments)
+    benches = options.bench.split(",") if options.bench else None
+    corners = options.corner.split(",") if options.corner else None
+
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    RUNS.mkdir(parents=True, exist_ok=True)
+    locked = included_corners(CONVERTER.source)
+    params = locked["tt"]["params"]
+    plan = [Run(bench, corner) for bench in BENCHES
+            for corner in (MISMATCH_CORNERS if bench.mismatch else [corner.name for corner in CROSSINGS])]
+    chosen = [run for run in plan if (benches is None or run.bench.name in benches)
+              and (corners is None or run.corner in corners)]
+    if not chosen:
+        print("no run matches the chosen benches and corners", file=sys.stderr)
+        return 2
+
+    validations = {}
+    for configuration in CONFIGURATIONS:
+        if any(run.bench.configuration is configuration for run in chosen):
+            write_configuration(configuration, params)
+            validations[configuration] = validate(configuration)
+            if validations[configuration][0]:
+                print(validations[configuration][1], file=sys.stderr)
+    runnable = [run for run in chosen if validations[run.bench.configuration][0] == 0]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(start, runnable))
+
+    whole = len(chosen) == len(plan)
+    page = DOCUMENT if whole else PART_DOCUMENT
+    page.write_text(document(chosen, validations, params, locked, whole))
+    print(f"wrote {page.relative_to(ROOT)}")
+    stopped = [run.name for run in chosen if run.status != 0]
+    if stopped:
+        print(f"not run or not exited with 0: {', '.join(stopped)}")
+    return 1 if stopped else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -164,8 +164,8 @@ C {devices/lab_pin.sym} 320 -320 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {connects the bottom plate to vin, boosted gate exceeds 1.98 V to bulk} 240 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -320 0 0 {name=M7
 L=0.5
-W=14
-nf=2
+W=28
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 580 -350 0 1 {name=l25 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 540 -320 0 0 {name=l26 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 580 -290 0 1 {name=l27 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 580 -320 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {main switch, 1 kohm over 0.3 to 1.5 V at ss_cold, drain on vout for the smaller junction} 500 -270 0 0 0.2 0.2 {}
+T {main switch, 28 um so that its on-resistance, which follows the input through the body effect, leaves the third harmonic of a full-scale sine near Nyquist below -70 dBc at ss_cold, drain on vout for the smaller junction} 500 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -320 0 0 {name=M8
 L=0.5
 W=4
@@ -219,39 +219,7 @@ C {devices/lab_pin.sym} 1060 -320 0 0 {name=l34 sig_type=std_logic lab=sampleb}
 C {devices/lab_pin.sym} 1100 -290 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -320 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {gate pull-down, 5 V device because its gate is sampleb, strong enough that a full-scale input step cannot kick the gate on} 1020 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -350 0 1 {name=l37 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1340 -290 0 1 {name=l38 sig_type=std_logic lab=bottom}
-T {bootstrap capacitor 0.58 pF, about 12 times the gate load so the overdrive stays near vdd} 1280 -270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -540 0 0 {name=C2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 -570 0 1 {name=l39 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 300 -510 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load} 240 -490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 -540 0 0 {name=C3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 -570 0 1 {name=l41 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 560 -510 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 500 -490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 -540 0 0 {name=C4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 -570 0 1 {name=l43 sig_type=std_logic lab=bottom}
-C {devices/lab_pin.sym} 820 -510 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {estimated wire load} 760 -490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 -540 0 0 {name=C5
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 -570 0 1 {name=l45 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 1080 -510 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {estimated wire load} 1020 -490 0 0 0.2 0.2 {}
+T {bootstrap capacitor 0.97 pF, grown with the 28 um switch's gate so that the boosted gate stays 0.9 vdd above the input at every corner} 1280 -270 0 0 0.2 0.2 {}

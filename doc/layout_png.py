@@ -7,6 +7,13 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
+# each drawn block's layout and the datasheet's picture of it
+BLOCKS = {
+    "comparator": ("albite_comparator", "comparator_layout.png"),
+    "cdac_array": ("albite_cdac_array", "cdac_array_layout.png"),
+    "bootstrap_switch": ("albite_bootstrap_switch", "bootstrap_switch_layout.png"),
+}
+
 # layers shown, so that the picture reads as devices and wiring rather than implants
 SHOWN = {
     (64, 20): "nwell",
@@ -53,11 +60,15 @@ def render(gds, output, width):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", type=pathlib.Path, default=ROOT / "build/layout/albite_comparator.gds")
-    parser.add_argument("--output", type=pathlib.Path, default=ROOT / "doc/comparator_layout.png")
+    parser.add_argument("--block", choices=BLOCKS, default="comparator")
+    parser.add_argument("--gds", type=pathlib.Path, help="in place of the block's own layout")
+    parser.add_argument("--output", type=pathlib.Path, help="in place of the block's picture in doc/")
     parser.add_argument("--width", type=int, default=480)
     arguments = parser.parse_args()
-    render(arguments.gds, arguments.output, arguments.width)
+    cell, picture = BLOCKS[arguments.block]
+    gds = arguments.gds or ROOT / "build/layout" / f"{cell}.gds"
+    output = arguments.output or ROOT / "doc" / picture
+    render(gds, output, arguments.width)
 
 
 if __name__ == "__main__":

@@ -106,6 +106,13 @@ def subcircuit(text, name):
     return ports, devices
 
 
+def transistors(text, name):
+    """distinct transistors of a subcircuit, the fingers that an extraction splits merged into one"""
+    _, devices = subcircuit(text, name)
+    return {(d.model, d.terminals["g"], d.terminals["b"], frozenset((d.terminals["d"], d.terminals["s"])))
+            for d in devices}
+
+
 def instance_nets(deck, name):
     for line in logical_lines(deck):
         words = line.split()

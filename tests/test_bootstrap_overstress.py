@@ -13,7 +13,8 @@ import overstress  # noqa: E402
 
 CELL = "albite_bootstrap_switch"
 DECK = ROOT / "tests" / "cases" / "bootstrap_overstress.sp"
-NETLIST = ROOT / "build" / "cells" / f"{CELL}.spice"
+CONFIG = ROOT / "signoff" / f"{CELL}.toml"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 WORK = ROOT / "build" / "tests"
 RAW = WORK / "bootstrap_overstress.raw"
 TRANSISTORS = 11
@@ -48,12 +49,19 @@ def write_models(folder):
 
 @pytest.fixture(scope="module")
 def run():
-    if not NETLIST.exists():
-        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing, run make netlists first")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
+    for tool in ("signoff", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on the path")
 
-    # the deck reaches the cell as ../cells, and ngspice leaves its model warnings in the working folder
+    # judge the drawn cell, extracted afresh from the layout that make layout wrote
+    NETLIST.unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT)), CELL], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not NETLIST.exists():
+        pytest.fail(f"signoff extract wrote no {NETLIST.relative_to(ROOT)}, run make netlists layout first:\n"
+                    + (result.stdout + result.stderr)[-2000:])
+
+    # the deck reaches the extraction as ../extracted, and ngspice leaves its model warnings in the working folder
     WORK.mkdir(parents=True, exist_ok=True)
     RAW.unlink(missing_ok=True)
     write_models(WORK)
@@ -71,10 +79,18 @@ def run():
     return NETLIST.read_text(), DECK.read_text(), waveforms
 
 
+def check_count(netlist, found):
+    """every finger judged, and the fingers make up the schematic's transistors"""
+    _, fingers = overstress.subcircuit(netlist, CELL)
+    assert len(found) == len(fingers), f"judged {len(found)} of the {len(fingers)} fingers in {CELL}"
+    distinct = len(overstress.transistors(netlist, CELL))
+    assert distinct == TRANSISTORS, f"found {distinct} transistors in {CELL}, expected {TRANSISTORS}"
+
+
 def test_no_low_voltage_device_overstressed(run):
     netlist, deck, waveforms = run
     found = overstress.worst_stress(netlist, deck, CELL, waveforms)
-    assert len(found) == TRANSISTORS, f"found {len(found)} transistors in {CELL}, expected {TRANSISTORS}"
+    check_count(netlist, found)
     over = [s for s in found if s.margin < 0]
     report = "\n".join(f"{s.device} {s.pair[0]}-{s.pair[1]} {s.volts:.4f} V at {s.time * 1e9:.2f} ns, "
                        f"rating {s.limit} V" for s in over)
@@ -91,7 +107,7 @@ def test_no_junction_forward_biased(run):
     start = next(t for t, v in zip(waveforms["time"], waveforms["sample"]) if v > half)
 
     found = overstress.worst_forward_bias(netlist, deck, CELL, waveforms, start)
-    assert len(found) == TRANSISTORS, f"found {len(found)} transistors in {CELL}, expected {TRANSISTORS}"
+    check_count(netlist, found)
     over = [f for f in found if f.margin < 0]
     report = "\n".join(f"{f.device} {f.terminal} {f.volts:.4f} V forward at {f.time * 1e9:.2f} ns, "
                        f"limit {f.limit} V" for f in over)

@@ -5,7 +5,8 @@ bootstrap switch at ff_hot, first track from 0 V and steps between the over-rang
 .temp 85
 .param vdd=1.98
 
-.include ../cells/albite_bootstrap_switch.spice
+* the cell as drawn, extracted by signoff
+.include ../extracted/albite_bootstrap_switch.spice
 
 * supply ramps from zero through 5 ohm
 vsupply vdd_source 0 pwl(0 0 20n {vdd})

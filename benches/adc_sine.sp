@@ -1,0 +1,110 @@
+albite converter, a coherent sine near Nyquist with the logic co-simulated
+
+.include spice/albite_cdac.spice
+.include spice/albite_adc.spice
+
+.param period=31.25n
+.param ramp=100n
+.param release=150n
+
+* supplies ramp from zero, each through 5 ohm
+vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
+vreference_p vrefp_source 0 pwl(0 0 {ramp} {vrefp})
+vreference_n vrefn_source 0 pwl(0 0 {ramp} {vrefn})
+rsupply vdd_source vdd 5
+rreference_p vrefp_source vrefp 5
+rreference_n vrefn_source vrefn 5
+
+* clock, 32 MHz through 50 ohm, falling edges at multiples of the period
+vclock clk_source 0 pulse(0 {vdd} {period/2 - 100p} 200p 200p {period/2 - 200p} {period})
+rclock clk_source clk 50
+
+* A coherent record: over a power-of-two number of conversions the sine makes one cycle less than
+* half as many, so each sample lands on a phase of its own. The first sampling edge falls at
+* 406.25 ns and the others follow one frame apart. --at conversions=16 gives a short trial whose
+* harmonics 2 to 7 still fall in bins of their own.
+.param frame={16*period}
+.param conversions=128
+.param signal_bin={conversions/2 - 1}
+.param frequency={signal_bin/(conversions*frame)}
+.param amplitude=1.146
+.param stop={281.25n + conversions*frame}
+.csparam conversions={conversions}
+.csparam signal_bin={signal_bin}
+.csparam stop={stop}
+
+* differential sine of 1.146 V peak (-0.4 dBFS) around vcm, through 50 ohm a side
+vinput_p vinp_source 0 sin({vcm} {amplitude/2} {frequency})
+vinput_n vinn_source 0 sin({vcm} {-amplitude/2} {frequency})
+rinput_p vinp_source vinp 50
+rinput_n vinn_source vinn 50
+
+* reset, released while the clock is high
+vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
+
+xadc vinp vinn clk sample enable
++ level_p16 level_p15 level_p14 level_p13 level_p12 level_p11 level_p10 level_p9 level_p8
++ level_p7 level_p6 level_p5 level_p4 level_p3 level_p2 level_p1 level_p0
++ level_n16 level_n15 level_n14 level_n13 level_n12 level_n11 level_n10 level_n9 level_n8
++ level_n7 level_n6 level_n5 level_n4 level_n3 level_n2 level_n1 level_n0
++ q vrefp vrefn vdd 0 albite_adc
+
+* logic, co-simulated; its outputs reach the analog top 3 ns after each falling clock edge,
+* the latest arrival that the routed logic is allowed
+* 2 MS/s throughout
+vslow slow_source 0 0
+
+ainputs [clk reset_source q slow_source] [d_clk d_rst_n d_q d_slow] logic_input
+.model logic_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+* the library's two output ports are both listed most significant bit first
+alogic [d_slow d_q d_rst_n d_clk] [d_valid d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2
++ d_data1 d_data0 d_level_n16 d_level_n15 d_level_n14 d_level_n13 d_level_n12 d_level_n11
++ d_level_n10 d_level_n9 d_level_n8 d_level_n7 d_level_n6 d_level_n5 d_level_n4 d_level_n3
++ d_level_n2 d_level_n1 d_level_n0 d_level_p16 d_level_p15 d_level_p14 d_level_p13 d_level_p12
++ d_level_p11 d_level_p10 d_level_p9 d_level_p8 d_level_p7 d_level_p6 d_level_p5 d_level_p4
++ d_level_p3 d_level_p2 d_level_p1 d_level_p0 d_enable d_sample] sar_logic
+.model sar_logic d_cosim(simulation="$ROOT/build/cosim/albite_sar_cosim.so" delay=3n)
+
+aoutputs [d_valid d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0
++ d_level_n16 d_level_n15 d_level_n14 d_level_n13 d_level_n12 d_level_n11 d_level_n10 d_level_n9
++ d_level_n8 d_level_n7 d_level_n6 d_level_n5 d_level_n4 d_level_n3 d_level_n2 d_level_n1 d_level_n0
++ d_level_p16 d_level_p15 d_level_p14 d_level_p13 d_level_p12 d_level_p11 d_level_p10 d_level_p9
++ d_level_p8 d_level_p7 d_level_p6 d_level_p5 d_level_p4 d_level_p3 d_level_p2 d_level_p1 d_level_p0
++ d_enable d_sample] [valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 level_n16
++ level_n15 level_n14 level_n13 level_n12 level_n11 level_n10 level_n9 level_n8 level_n7 level_n6
++ level_n5 level_n4 level_n3 level_n2 level_n1 level_n0 level_p16 level_p15 level_p14 level_p13
++ level_p12 level_p11 level_p10 level_p9 level_p8 level_p7 level_p6 level_p5 level_p4 level_p3
++ level_p2 level_p1 level_p0 enable sample] logic_output
+.model logic_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+
+.control
+save v(vinp) v(vinn) v(sample) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4)
++ v(data3) v(data2) v(data1) v(data0) i(vsupply) i(vreference_p) i(vreference_n)
+tran 0.1n $&stop 0 1n
+* cpu time of the transient, for the table of make sine
+rusage trantime
+print conversions signal_bin stop
+let vinp = v(vinp)
+let vinn = v(vinn)
+let sample = v(sample)
+let valid = v(valid)
+let d9 = v(data9)
+let d8 = v(data8)
+let d7 = v(data7)
+let d6 = v(data6)
+let d5 = v(data5)
+let d4 = v(data4)
+let d3 = v(data3)
+let d2 = v(data2)
+let d1 = v(data1)
+let d0 = v(data0)
+let ivdd = i(vsupply)
+let ivrefp = i(vreference_p)
+let ivrefn = i(vreference_n)
+set wr_singlescale
+set wr_vecnames
+wrdata adc_sine.txt vinp vinn sample valid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ivdd ivrefp ivrefn
+.endc
+
+.end
