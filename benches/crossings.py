@@ -100,8 +100,12 @@ def included_corners(path):
 
 
 def write_configuration(configuration, params):
+    # a crossing that the configuration already holds as a corner of its own is run from there
+    present = included_corners(configuration.source)
     lines = [f'include = "{configuration.source}"', ""]
     for corner in CROSSINGS:
+        if corner.name in present:
+            continue
         lines += ["[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"',
                   f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
         if corner.passives != "nominal":

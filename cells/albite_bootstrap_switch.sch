@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 580 -350 0 1 {name=l25 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 540 -320 0 0 {name=l26 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 580 -290 0 1 {name=l27 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 580 -320 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {main switch, 28 um so that its on-resistance, which follows the input through the body effect, leaves the third harmonic of a full-scale sine near Nyquist below -70 dBc at ss_cold, drain on vout for the smaller junction} 500 -270 0 0 0.2 0.2 {}
+T {main switch, 28 um so that its on-resistance, which follows the input through the body effect, leaves the third harmonic of a full-scale sine near Nyquist below -70 dBc with the capacitor beside it, drain on vout for the smaller junction} 500 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 -320 0 0 {name=M8
 L=0.5
 W=4
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1060 -320 0 0 {name=l34 sig_type=std_logic lab=sampleb}
 C {devices/lab_pin.sym} 1100 -290 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -320 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {gate pull-down, 5 V device because its gate is sampleb, strong enough that a full-scale input step cannot kick the gate on} 1020 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -320 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -350 0 1 {name=l37 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1340 -290 0 1 {name=l38 sig_type=std_logic lab=bottom}
-T {bootstrap capacitor 0.97 pF, grown with the 28 um switch's gate so that the boosted gate stays 0.9 vdd above the input at every corner} 1280 -270 0 0 0.2 0.2 {}
+T {bootstrap capacitor 1.35 pF, 25 times the switch's gate, so that the boost stays near vdd and the share that the input-dependent gate capacitance takes leaves the third harmonic below -70 dBc at fs_cold, the worst crossing} 1280 -270 0 0 0.2 0.2 {}

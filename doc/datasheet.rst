@@ -119,7 +119,7 @@ Sub-array switch
    While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.5 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
 
 Sampling switch
-   A bootstrapped ``nfet_g5v0d10v5`` with a 0.58 pF MIM bootstrap capacitor. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
+   A bootstrapped 28/0.5 um ``nfet_g5v0d10v5`` on the substrate with a 1.35 pF MIM bootstrap capacitor. Its on-resistance follows the input through the body effect, and the boost is divided between the capacitor and the gate that it drives, so the width and the capacitor are set together by the switch's own bench, a full-scale sine near Nyquist. The capacitor is about 25 times the switch's gate, and the boosted gate stays 0.92 vdd above the input or more at every corner. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
 
 Comparator
    A double-tail dynamic comparator. The first stage's cross-coupled ``pfet_01v8_lvt`` control transistors pull the losing node back to vdd, and ``nfet_01v8_lvt`` switches under the 12/0.5 um input pair cut the path that they would otherwise open. A NOR SR latch holds the decision. The clock is gated with ``enable`` inside the cell. The layout is described below.
@@ -251,6 +251,36 @@ The area and wiring come from ``signoff run signoff/albite_cdac_array.toml`` and
 .. image:: cdac_array_layout.png
 
 ``signoff run signoff/albite_cdac_array.toml`` signs the array off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match of its 660 capacitors and 73 ports, and the row dac_array_msb_dnl on the extraction. Its bench, dac_array, drives one array through one side's 69 drivers, with top and sub joined as after sampling. The top plate is reset to the common mode through a transmission gate, and a replica of the gate takes the same common-mode step so that the charge read gives the array's own capacitance. The bench steps the bottom plates through the states of codes 0, 511, 512 and 1023 and takes the mid-scale DNL as dac_dnl does. One side spans 511 units, so its LSB is half a unit and its spread is about 1.4 times the converter's. The sign-off holds it to 0.5 LSB at three sigma of 30 samples at tt, where it gives -0.22 and +0.31 LSB, and ``signoff sim signoff/albite_cdac_array.toml dac_array --corner CORNER`` gives -0.21 and +0.30 LSB at ss_cold and -0.22 and +0.32 LSB at ff_hot. With no mismatch the extracted array gives 0.007 LSB. The same run plants a slip in the layout script, the LSB unit's group given the level of weight 1's upper half, which LVS catches. The picture is drawn by ``doc/layout_png.py``. The extracted top plate holds 5.70 pF at tt against 5.14 pF for the schematic's 512 units, the difference being the wiring from each unit's top plate to its own bottom plate and the 70.8 fF to fixed nodes.
+
+Sampling switch layout
+----------------------
+
+``layout/albite_bootstrap_switch.tcl`` draws one side's sampling switch in Magic with the kit's device generators and its own wiring, and ``make layout`` writes it to ``build/layout/albite_bootstrap_switch.gds``. The bootstrap capacitor sits on the left with its top plate on metal 4, and the switch device sits beside it in the middle row, so the boosted gate runs about 13 um of metal 2 to the switch's gate pads and the devices that share it. The switch's drains leave by the right edge on metal 2, the side where the DAC's top plate arrives. Every device sits in its own guard ring, and every port is labelled on metal in the top cell.
+
+============================================== =================
+figure                                         value
+============================================== =================
+size                                           45.7 um x 27.5 um
+area                                           1256 um2
+extracted wiring capacitance, all nets         125 fF
+wiring capacitance on the boosted gate         10.4 fF
+wiring capacitance on vout, the top plate      4.9 fF
+============================================== =================
+
+``signoff run signoff/albite_bootstrap_switch.toml`` signs the switch off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match, and the row switch_sfdr on the extraction at every corner. Its bench, switch_sine, drives two switches, one a side, with a sine of 1.146 V peak differential (-0.4 dBFS) at 984.375 kHz, bin 63 of 128 at 2 MS/s, through 50 ohm a side. Each switch loads its 496 sampling units as kit MIM capacitors with their bottom plates at the references, the drawn array's 70.8 fF to fixed nodes and 0.96 fF a unit to its own bottom plate, the 8 fF route estimate, and 50 fF for the comparator's whole input gate. sample follows the product's frame, and the held difference is read half a cycle after sample falls in 128 frames after three start-up frames. The first switch, 14/0.5 um with 0.58 pF, gave 66.5 dBc at ss_cold on its schematic, and its third harmonic was the largest spur. The crossings then found 68.9 dBc at fs_cold, fast nMOS and slow pMOS at 1.62 V and -40 C, with a 0.97 pF capacitor, so the capacitor grew to 1.35 pF and the configuration holds the row at fs_cold as a fourth corner.
+
+================================================== ============== ============== ============== ============== =================
+figure                                             tt             ss_cold        ff_hot         fs_cold        bench
+================================================== ============== ============== ============== ============== =================
+SFDR of the held difference, at least 70 dBc        103.6 dBc      77.7 dBc       102.0 dBc      74.0 dBc       switch_sine
+largest harmonic                                    third          third          third          third          switch_sine
+gate fall after sample, from vdd/2 to the source    0.80 ns        1.13 ns        0.67 ns        1.00 ns        switch_sine
+boosted gate above the input, least in the record   1.664 V        1.510 V        1.812 V        1.497 V        switch_sine
+================================================== ============== ============== ============== ============== =================
+
+Every figure comes from the extraction in that sign-off run, whose bench prints them all. The same run plants a bootstrap capacitor drawn and netlisted at a quarter of its area, which LVS passes and switch_sfdr fails at 27.2 dBc at fs_cold. The bootstrap overstress test, ``tests/test_bootstrap_overstress.py``, now simulates the extraction. The picture is drawn by ``doc/layout_png.py``.
+
+.. image:: bootstrap_switch_layout.png
 
 Power
 -----

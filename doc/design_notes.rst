@@ -139,7 +139,7 @@ Corner crossings
 ----------------
 
 Mismatch figures read as failures
-   The first crossings script took a figure printed over mismatch samples, which carries its sigma in brackets after a space, for an unparsed line, and listed every mismatch run as failed. It now reads the sigma as part of the figure.
+   The first crossings script took a figure printed over mismatch samples, which carries its sigma in brackets after a space, for an unparsed line, and listed every mismatch run as failed. The script no longer reads figures at all. It runs signoff on a scratch configuration with the crossings added as corners, and the page keeps what signoff printed.
 
 Converter runs without the logic library
    The first crossings run started before the co-simulation library had been built, and every adc_dc run stopped at ngspice's d_cosim load. ``make crossings`` now builds everything first.
@@ -169,10 +169,31 @@ Weak grounding device after the first junction fix
    The inverter alone, with the old 2 um grounding device, still left a -0.18 V dip and cost 54 mV of overdrive and 0.7 ns of settling, because the device was too weak for the gate's charging current. The grounding device is now 4 um, the inverter 0.5 um and the bootstrap capacitor 17 um square, which restores the overdrive (1.733 V against 1.740 V) and the settling (16.8 ns to 0.6 mV).
 
 Junction forward-biased during power-up
-   While the supply ramps in 20 ns, the source junction of the top-side pMOS conducts into its own well by up to 0.95 V, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp. The overstress test judges junctions from the first track on and names this exception, and it stays listed in ``signoff/pending``.
+   While the supply ramps in 20 ns, the source junction of the top-side pMOS conducts into its own well by up to 0.95 V, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp. The overstress test judges junctions from the first track on and names this exception, and it stays listed in ``signoff/pending``. With a 0.97 pF capacitor it reached 0.966 V on the extraction, and with the 1.35 pF capacitor 0.981 V. A 6 um top-side pMOS in place of the 2 um one lowered it to 0.747 V with 0.97 pF, still above 0.3 V, and loaded the boosted gate, so it was not kept.
 
 Stray file from ngspice
    ngspice writes ``bsim4v5.out`` into its working folder. The overstress test runs ngspice in ``build/tests``.
+
+Sampling switch for a sine near Nyquist
+---------------------------------------
+
+Third harmonic at ss_cold
+   The first switch, 14/0.5 um with 0.58 pF, gave an SFDR of 66.5 dBc at ss_cold in switch_sine, with the third harmonic largest. At 1.62 V and -40 C the boost is only 1.46 V, and the on-resistance follows the input through the body effect, so the tracking lag moves with the input. The switch is now 28 um in four fingers, and with a 0.97 pF capacitor it gave 73.8 dBc on the extraction.
+
+SFDR under its limit at a crossing
+   With a 0.97 pF capacitor, switch_sine at the fs_cold crossing, fast nMOS and slow pMOS at 1.62 V and -40 C, gave 68.9 dBc. There the boost is lowest, 1.45 V. On the schematic at ss_cold a larger capacitor had done more than a wider switch (79.5 dBc with a 26 um plate, 80.4 dBc with a 42 um switch as well), so the capacitor grew. It is now 1.35 pF, which gives 74.0 dBc there and 77.7 dBc at ss_cold, and the switch's configuration holds the row at fs_cold too.
+
+Held samples rounded to six digits
+   The first switch_sine deck wrote each held sample with ``echo``, which keeps six significant digits and adds a floor of rounding spurs. It now writes them with ``print`` at 12 digits.
+
+Bootstrap capacitor's top plate left open
+   The first layout drew the metal 3 to metal 4 via at its 0.2 um cut size, for which Magic makes no cut, so LVS found 12 nets against 11. The via is now drawn at 0.32 um.
+
+First DRC faults of the switch
+   A gate via stood too close to the end of a drain strip on metal 1, a redundant via stack left two metal 3 pieces too close, and the metal 3 pad of the top plate's via stack was under the minimum area. The via is now turned along the gate bar, the stack is removed and the pad is larger.
+
+Short sine records that fold a harmonic onto the signal
+   A trial of ``make sine`` with 8 conversions put the seventh harmonic on the signal's bin and the second and sixth on one bin, so the table missed a figure and failed. Short trials take 16 conversions.
 
 Converter
 ---------

@@ -140,8 +140,8 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R17
      - medium
      - A transistor sine of the whole converter at 984 kHz and 1.15 V peak gives a third harmonic of -66.8 dBc at ss_cold against -76.7 dBc from an ideal quantizer of the fitted sine on the same 128 points, because the bootstrapped switch still tracks at the sampling edge with a time constant that follows the input.
-     - The switch is sized by a bench of its own, switch_sine, for an SFDR of at least 70 dBc at every corner, and the whole converter is judged harmonic by harmonic against an ideal quantizer on the same record.
-     - Not built yet. Listed in ``signoff/pending`` under albite_bootstrap_switch.
+     - The switch is sized by a bench of its own, switch_sine, for an SFDR of at least 70 dBc at every corner, and the whole converter is judged harmonic by harmonic against an ideal quantizer on the same record. The switch is now 28/0.5 um, twice the width of the first, with a 1.35 pF bootstrap capacitor.
+     - The switch_sfdr row of ``signoff/albite_bootstrap_switch.toml`` on the extracted switch gives 103.6 dBc at tt, 77.7 dBc at ss_cold, 102.0 dBc at ff_hot and 74.0 dBc at fs_cold, a crossing that the configuration adds as a corner, against 66.5 dBc at ss_cold for the first switch's schematic on the same bench. With a 0.97 pF capacitor the crossings gave 68.9 dBc at fs_cold. The planted quarter-size bootstrap capacitor fails the row at 27.2 dBc at fs_cold. ``make sine`` runs the whole converter near Nyquist at three corners and the datasheet records it beside an ideal quantizer on the same record.
    * - R18
      - medium
      - Gating cannot bring the logic to 30 uA at 2 MS/s and 8 uA at 250 kS/s, because combinational switching, the output loads, the step counter and the root of the clock stay.
@@ -160,18 +160,18 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R21
      - high
      - A switch body in an isolated p-well tied to the input from the start of tracking forward-biases the drain junction by up to 0.65 V for 3 ns to 4 ns at ff_hot, while the top plate still holds the previous sample.
-     - A body in a p-well stays at vss while holding and for the first 15 ns of tracking. A wider device on the substrate avoids the case.
-     - Not built yet, since the switch keeps its substrate body. Listed in ``signoff/pending`` under albite_bootstrap_switch.
+     - A body in a p-well stays at vss while holding and for the first 15 ns of tracking. A wider device on the substrate avoids the case, and the switch takes that way, so its body stays the substrate.
+     - ``tests/test_bootstrap_overstress.py`` simulates the extracted switch at ff_hot through steps between the pin levels of -1.5 V and +1.5 V and finds no junction forward-biased by more than 0.154 V from the first track on. It runs at ff_hot only.
    * - R22
      - medium
      - A switch twice as wide adds about 0.75 units of effective top-plate parasitics and leaves the range at 1.2035 V at ff_hot.
-     - The sub-array is re-tuned on the extractions once the switch is chosen.
-     - Not built yet. The switch is unchanged and input_range holds at every corner. Listed under albite_bootstrap_switch.
+     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.9 mV at ff_hot, about 0.37 units, half the estimate, so the sub-array keeps its 16 units. One unit more would lift every corner by about 2.4 mV and leave ss_cold 1.2 mV under the ceiling, and it would not fit the two centre columns.
+     - input_range from dac_dnl with the switch and the array extracted gives 1.2128 V, 1.2164 V and 1.2079 V at tt, ss_cold and ff_hot. The sub-array switch is still a schematic, and the range is set again when it is drawn.
    * - R23
      - medium
      - A larger switch gate falls later after sample, up to 1.3 ns at four times the width, and a join that comes first charges the sub-array from the input.
-     - subarray_join_order stays met at every corner, or the join starts from a gate-low signal of the switch cell.
-     - subarray_join_order row from dac_dnl at every corner on the present switch. Its resizing is not built yet and is listed under albite_bootstrap_switch.
+     - subarray_join_order stays met at every corner, or the join starts from a gate-low signal of the switch cell. The join still waits for the wider gate, so no gate-low signal is added.
+     - switch_sine prints the gate's fall after sample, 0.80 ns, 1.13 ns and 0.67 ns at tt, ss_cold and ff_hot on the extraction, against 0.55 ns, 0.79 ns and 0.46 ns before. The subarray_join_order row from dac_dnl with the switch extracted gives 1.46 ns, 2.15 ns and 1.23 ns of margin.
    * - R24
      - medium
      - adc_rate with two conversions at 250 kS/s runs about 9 us of transient, 10 to 11 CPU minutes a corner, beyond the 10-minute budget.

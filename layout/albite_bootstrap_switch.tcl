@@ -64,7 +64,7 @@ device p4 $pmos w 4 l 0.5 nf 1 topc 0 viagt 100
 device p2 $pmos w 2 l 0.5 nf 1 topc 0 viagt 100
 device p05 $pmos w 0.5 l 0.5 nf 1 topc 0 viagt 100
 device p6 $pmos w 3 l 0.5 nf 2 botc 0 viagb 100
-set plate 22
+set plate 26
 device capacitor sky130_fd_pr__cap_mim_m3_1 w $plate l $plate
 box values 0 0 0 0
 

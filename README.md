@@ -2,7 +2,7 @@
 
 albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130 microcontrollers, running from 1.62 to 1.98 V between -40 and 85 C. The input is sampled on the top plates of two binary capacitive DACs of 512 MIM units each by bootstrapped nMOS switches. A double-tail dynamic comparator compares the two top plates once per cycle of a 32 MHz clock, and synchronous SystemVerilog logic switches the split-half bottom plates between the 0.3 V and 1.5 V references through inverter drivers. Full scale is plus or minus 1.2 V differential about a 0.9 V common mode, and one LSB is 2.34 mV. With the `slow` pin high the converter runs at 250 kS/s from the same clock: each conversion is followed by seven idle frames in which the input is tracked, the comparator is not clocked and the logic's clock is gated off, so the converter draws a quarter of its current at 2 MS/s.
 
-The comparator is the double-tail circuit with cross-coupled pMOS control transistors. As the first stage integrates, the control pMOS pull the losing node back to vdd, so the difference between fn and fp grows by regeneration instead of input gm alone. nMOS switches under the input pair cut the static path that the control pMOS would otherwise open. An SR latch holds each decision through reset. The comparator is drawn in Magic by one script, with its input pair as a common-centroid cross-quad, and every bench simulates its extraction.
+The comparator is the double-tail circuit with cross-coupled pMOS control transistors. As the first stage integrates, the control pMOS pull the losing node back to vdd, so the difference between fn and fp grows by regeneration instead of input gm alone. nMOS switches under the input pair cut the static path that the control pMOS would otherwise open. An SR latch holds each decision through reset. The comparator is drawn in Magic by one script, with its input pair as a common-centroid cross-quad, and every bench simulates its extraction. The sampling switch is a bootstrapped 28/0.5 um 5 V nMOS with a 0.97 pF capacitor, sized by a bench of its own for an SFDR of at least 70 dBc with a full-scale sine near Nyquist, and drawn by one script too.
 
 Each DAC keeps weights 3, 2 and 1, its LSB unit and its dummy (16 units) on a sub-array whose top plate samples no input. The sub-arrays are shorted together while tracking and joined to the main top plates after the sampling switches open, so the input is sampled on 496 units plus the parasitics while all 512 units switch. This recovers the part of the full scale that the top-plate parasitics would otherwise take away, and leaves about two LSB beyond 1.2 V for the comparator's offset. Each side's capacitor array is drawn in Magic by one script, one octet a column with the largest weights interleaved across the width and the sub-array in the centre columns, and every unit carries the same wiring to its own bottom plate.
 
@@ -64,7 +64,7 @@ bash .ci/run converter
 bash .ci/run
 ```
 
-`make layout` writes the comparator's and the capacitor array's layouts to `build/layout/albite_comparator.gds` and `build/layout/albite_cdac_array.gds`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
+`make layout` writes the layouts of the comparator, the capacitor array and the sampling switch to `build/layout/`. Two targets run outside CI. `make sine` runs the whole converter on transistors with a full-scale sine near Nyquist at tt, ss_cold and ff_hot in parallel, about an hour on three cores, and prints each corner's figures beside those of an ideal quantizer on the same record. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.rst` with what signoff printed.
 
 ## Folders
 
@@ -77,7 +77,7 @@ bash .ci/run
 | flow | the OpenROAD flow configuration, constraints and run script of the logic |
 | model | the Python model of the converter |
 | benches | ngspice decks of the specification's rows and their measurement scripts |
-| layout | the Magic scripts that draw the comparator and the capacitor array |
+| layout | the Magic scripts that draw the comparator, the capacitor array and the sampling switch |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the project's own measurements, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | doc | datasheet, logic reference, design review and design notes |
