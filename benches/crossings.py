@@ -220,7 +220,8 @@ def document(runs, validations, params, locked, whole):
                       "run at the locked corners in the sign-off.", ""]
     lines += [
         "Each configuration is a scratch file in ``build/crossings`` that includes the sign-off configuration as it "
-        "stands, with its locked limits, and adds the six crossings as corners. It is written at the start of every "
+        "stands, with its locked limits, and adds as corners the crossings that it does not hold already. It is "
+        "written at the start of every "
         "run and CI never reads it. switch_sine belongs to the switch's own configuration, and so has a scratch "
         "configuration of its own. It is run at the crossings because a slow device at 85 C may track more slowly "
         "than at -40 C. Each run has its own output folder, and at most three run at once, each on one core.",

@@ -19,7 +19,7 @@ Each DAC keeps weights 3, 2 and 1, its LSB unit and its dummy (16 units) on a su
 
 ## Results
 
-The comparator and the capacitor array are drawn, and every bench simulates their extracted layouts (capacitance only). The sampling switches, the drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate or adc_model with both drawn blocks extracted and the others on their schematics. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or `signoff/albite_cdac_array.toml` for dac_array) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
+The comparator, the capacitor array and the sampling switch are drawn, and every bench simulates their extracted layouts (capacitance only). The drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate or adc_model with the three drawn blocks extracted and the others on their schematics. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or `signoff/albite_cdac_array.toml` for dac_array) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
 
 | figure | specification | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of ext
 
 ## Requirements
 
-The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. signoff/albite_comparator.toml and signoff/albite_cdac_array.toml give SIGNOFF PASS on this revision. signoff/albite.toml gives SIGNOFF OPEN, because its two logic current rows miss their design targets and are listed. The check fails on any other verdict, and on SIGNOFF OPEN where a listed row of that configuration is not a design target. The other rows left in `signoff/pending` are design targets and a power-up condition, which no row of the specification judges, and the sampling switch, the driver and the sub-array switch, which are not drawn yet. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
+The project needs `signoff`, the sign-off command that judges every row of the specification (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which is printed by every check run. signoff/albite_comparator.toml, signoff/albite_cdac_array.toml and signoff/albite_bootstrap_switch.toml give SIGNOFF PASS on this revision. signoff/albite.toml gives SIGNOFF OPEN, because its two logic current rows miss their design targets and are listed. The check fails on any other verdict, and on SIGNOFF OPEN where a listed row of that configuration is not a design target. The other rows left in `signoff/pending` are design targets and a power-up condition, which no row of the specification judges, and the driver and the sub-array switch, which are not drawn yet. It also needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, GNU make and Python 3 with NumPy and pytest. `doc/plots.py`, which draws the datasheet's plots from the bench runs, also needs matplotlib, and `doc/layout_png.py`, which draws the layout's picture, needs KLayout's Python module.
 
 ## Use
 
