@@ -165,8 +165,8 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R22
      - medium
      - A switch twice as wide adds about 0.75 units of effective top-plate parasitics and leaves the range at 1.2035 V at ff_hot.
-     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.9 mV at ff_hot, about 0.37 units, half the estimate, so the sub-array keeps its 16 units. One unit more would lift every corner by about 2.4 mV and leave ss_cold 1.2 mV under the ceiling, and it would not fit the two centre columns.
-     - input_range from dac_dnl with the switch and the array extracted gives 1.2128 V, 1.2164 V and 1.2079 V at tt, ss_cold and ff_hot. The sub-array switch is still a schematic, and the range is set again when it is drawn.
+     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.9 mV at ff_hot, about 0.37 units, half the estimate, so the sub-array keeps its 16 units. One unit more would lift every corner by about 2.4 mV and leave the highest crossing 0.5 mV under the ceiling, and a seventeenth unit would not fit the two centre columns.
+     - input_range from dac_dnl with the switch and the array extracted gives 1.2128 V, 1.2164 V and 1.2079 V at tt, ss_cold and ff_hot. At the crossings (``doc/crossings.rst``) it lies between 1.20703 V at ss_cold_rc_low, 0.03 mV above the floor, and 1.21711 V at ff_hot_rc_high. The sub-array switch is still a schematic, and the range is set again when it is drawn.
    * - R23
      - medium
      - A larger switch gate falls later after sample, up to 1.3 ns at four times the width, and a join that comes first charges the sub-array from the input.
