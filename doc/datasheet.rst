@@ -13,11 +13,12 @@ Features
 - Bootstrapped nMOS sampling switches and top-plate sampling on binary split-half DACs of 512 MIM units a side, which keep the comparator's common mode constant through the conversion.
 - A sub-array of 16 units per side that samples no input and recovers the full scale that the top-plate parasitics would take.
 - A capacitor array drawn in Magic, 271 um by 37 um a side, with every unit's wiring equal and the largest weights interleaved across its width.
+- Bootstrapped sampling switches sized for an SFDR of 70 dBc or more near Nyquist, drawn and extracted.
 - A double-tail dynamic comparator whose cross-coupled pMOS control transistors pull the losing node back to vdd, with an SR latch and a clock gate, drawn and extracted.
 - Synchronous logic of 56 falling-edge registers, 51 of them behind 11 integrated clock gates, placed and routed with the kit's standard cells.
 - A second speed of 250 kS/s from the same clock, whose codes equal those at 2 MS/s.
-- SNDR of 60.2 dB to 60.8 dB (ENOB 9.71 to 9.80) over the corners, from the model.
-- 37.4 uA for the analog blocks and 44.0 uA for the logic at 2 MS/s and tt, 4.1 uA and 15.6 uA at 250 kS/s.
+- SNDR of 60.2 dB to 60.8 dB (ENOB 9.71 to 9.80) over the corners, from the model, and of 60.4 dB to 61.7 dB near Nyquist from a transistor sine with the comparator's noise added.
+- 37.8 uA for the analog blocks and 44.0 uA for the logic at 2 MS/s and tt, 4.2 uA and 15.6 uA at 250 kS/s.
 - Supply 1.62 V to 1.98 V, temperature -40 C to 85 C.
 
 Pins
@@ -116,7 +117,7 @@ Capacitive DAC
    Each side has 512 units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 (496 units) sit on the main top plate. Weights 3, 2 and 1, the LSB unit and a dummy on vrefn (16 units) sit on a sub-array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half. The array is drawn and described below.
 
 Sub-array switch
-   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.4 ns to 2.5 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
+   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.2 ns to 2.1 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
 
 Sampling switch
    A bootstrapped 28/0.5 um ``nfet_g5v0d10v5`` on the substrate with a 1.35 pF MIM bootstrap capacitor. Its on-resistance follows the input through the body effect, and the boost is divided between the capacitor and the gate that it drives, so the width and the capacitor are set together by the switch's own bench, a full-scale sine near Nyquist. The capacitor is about 25 times the switch's gate, and the boosted gate stays 0.92 vdd above the input or more at every corner. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
@@ -138,32 +139,34 @@ losing node recovery before the clock falls               0.89 V         0.84 V 
 comparator input-referred noise, estimated from .noise    305 uV         245 uV         358 uV         extracted  comparator_noise
 comparator offset sigma, 30 samples                       2.29 mV                                      extracted  comparator_offset
 comparator energy per decision                            0.77 pJ        0.47 pJ        1.27 pJ        extracted  comparator_energy
-DAC mid-scale DNL, 3 sigma of 30 samples                  -0.22, +0.26                                 extracted  dac_dnl
+DAC mid-scale DNL, 3 sigma of 30 samples                  -0.13, +0.14                                 extracted  dac_dnl
                                                           LSB
 one array's mid-scale DNL alone, 3 sigma of 30 samples    -0.22, +0.31   -0.21, +0.30   -0.22, +0.32   extracted  dac_array
                                                           LSB            LSB            LSB
 one array's top plate with top and sub joined             5.70 pF        6.78 pF        4.75 pF        extracted  dac_array
 one array's largest half settled to 1/4 of its LSB        3.7 to 3.8 ns  3.8 to 7.5 ns  2.7 ns         extracted  dac_array
-input range, half the span between the end transitions    1.214 V        1.217 V        1.209 V        extracted  dac_dnl
-DAC reach against the nominal, at the top plates          0.975          0.980          0.970          extracted  dac_dnl
-largest DAC half settled to 1/4 LSB                       2.7 ns         4.4 ns         2.1 ns         extracted  dac_dnl
-sub-array join after the sampling switch is off           1.71 ns        2.46 ns        1.39 ns        extracted  dac_dnl
-five DC codes against their endpoint line                 0.50 LSB       0.50 LSB       0.50 LSB       extracted  adc_dc
-mean current from vdd, vrefp and vrefn                    37.4 uA        39.6 uA        47.2 uA        extracted  adc_dc
-model codes against the transistor codes, five inputs     1 LSB          0 LSB          1 LSB          model      adc_model
-model's unrounded code outside the transistor code        0.20 LSB       0.00 LSB       0.16 LSB       model      adc_model
-SNDR at -0.5 dBFS                                         60.4 dB        60.8 dB        60.2 dB        model      adc_model
-ENOB                                                      9.74           9.80           9.71           model      adc_model
-largest INL, one mismatch draw                            0.09 LSB       0.07 LSB       0.04 LSB       model      adc_model
-largest DNL, one mismatch draw                            0.09 LSB       0.06 LSB       0.04 LSB       model      adc_model
-codes at 2 MS/s, 250 kS/s and 2 MS/s, input 1.2016 V      1019 each      1017 each      1021 each      extracted  adc_rate
-switch gate droop over the 118-cycle tracking phase       2.95 mV        2.31 mV        4.65 mV        extracted  adc_rate
-mean current from vdd, vrefp and vrefn at 250 kS/s        4.13 uA        4.28 uA        14.0 uA        extracted  adc_rate
+input range, half the span between the end transitions    1.213 V        1.216 V        1.208 V        extracted  dac_dnl
+DAC reach against the nominal, at the top plates          0.974          0.978          0.969          extracted  dac_dnl
+largest DAC half settled to 1/4 LSB                       2.7 ns         3.4 ns         2.1 ns         extracted  dac_dnl
+sub-array join after the sampling switch is off           1.45 ns        2.14 ns        1.21 ns        extracted  dac_dnl
+five DC codes against their endpoint line                 0.50 LSB       0.75 LSB       0.50 LSB       extracted  adc_dc
+mean current from vdd, vrefp and vrefn                    37.8 uA        39.9 uA        47.6 uA        extracted  adc_dc
+model codes against the transistor codes, five inputs     1 LSB          1 LSB          1 LSB          model      adc_model
+model's unrounded code outside the transistor code        0.33 LSB       0.23 LSB       0.27 LSB       model      adc_model
+SNDR at -0.5 dBFS                                         60.5 dB        60.8 dB        60.2 dB        model      adc_model
+ENOB                                                      9.76           9.80           9.71           model      adc_model
+largest INL, one mismatch draw                            0.09 LSB       0.07 LSB       0.05 LSB       model      adc_model
+largest DNL, one mismatch draw                            0.09 LSB       0.07 LSB       0.04 LSB       model      adc_model
+codes at 2 MS/s, 250 kS/s and 2 MS/s, input 1.2016 V      1019 each      1018 each      1022 each      extracted  adc_rate
+switch gate droop over the 118-cycle tracking phase       1.43 mV        1.00 mV        2.44 mV        extracted  adc_rate
+mean current from vdd, vrefp and vrefn at 250 kS/s        4.19 uA        4.32 uA        14.1 uA        extracted  adc_rate
 logic current at 2 MS/s                                   44.0 uA                                      flow       logic_flow
 logic current at 250 kS/s                                 15.6 uA                                      flow       logic_flow
 ========================================================= ============== ============== ============== ========== =================
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The transient that sets the operating point ties fn to fp through 1 ohm, so that they fall together as in a balanced comparator, and reads the level where the common fall ends. The first stage is then held at the midpoint of its fall, and the output density is referred to the input through the gain from v(inp) - v(inn) and integrated over 1/(2 t_int), with t_int taken from that transient. The specification sets the energy per decision at the typical corner only, so the figures at ss_cold and ff_hot come from ``signoff sim signoff/albite.toml comparator_energy --corner CORNER`` on the same revision. At ff_hot the energy is higher, because both low-threshold control pMOS conduct while fn and fp are still balanced.
+
+The mid-scale DNL row draws 30 mismatch samples at tt with fixed seeds. With the switch's extraction in the netlist the same seeds draw other values than with its schematic, and the 30 samples give -0.13 and +0.14 LSB at three sigma, against -0.22 and +0.26 LSB with the switch's schematic. ``signoff sim signoff/albite.toml dac_dnl --corner tt --samples 90`` gives -0.16 and +0.19 LSB with the extracted switch, and the same run with the switch's schematic -0.19 and +0.23 LSB. The 60 samples beyond the first 30 give a sigma of 0.065 LSB in both, so the sign-off's 30 samples read low by chance, and the design target of 0.25 LSB holds on 90 samples by a smaller margin.
 
 The decision time meets its 3 ns limit at every corner, but misses the design target of 1.5 ns, half the limit, at ss_cold and ff_hot. The drawn wiring adds about 14 fF to each of fn and fp, and a wider tail that would recover the time would raise the noise at ff_hot past its target. The miss is listed in ``signoff/pending``.
 
@@ -175,30 +178,56 @@ The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_mode
 ============================================= ============== ============== ==============
 parameter, simulated by adc_model             tt             ss_cold        ff_hot
 ============================================= ============== ============== ==============
-sampling gain, top-plate difference per volt  0.9647         0.9657         0.9636
-sampling offset, top-plate difference         0.02 mV        0.02 mV        0.04 mV
-step of weight 8 after a decision of 1        585.27 mV      587.71 mV      582.17 mV
+sampling gain, top-plate difference per volt  0.9640         0.9652         0.9627
+sampling offset, top-plate difference         0.03 mV        0.04 mV        0.05 mV
+step of weight 8 after a decision of 1        584.49 mV      587.05 mV      581.25 mV
 comparator offset, extracted                  -0.05 mV       -0.05 mV       -0.05 mV
 comparator noise, estimated from .noise       305 uV         245 uV         358 uV
 sampled kT/C noise on the difference          41 uV          33 uV          49 uV
 ============================================= ============== ============== ==============
 
-The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.20 LSB and 0.16 LSB at most outside the transistor code's interval at tt and ff_hot, inside the design target of 0.5 LSB, and at ss_cold every code agrees. The converter transient of each corner takes about 100 s to 120 s of CPU time.
+The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.33 LSB, 0.23 LSB and 0.27 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. The converter transient of each corner takes about 165 s to 176 s of CPU time.
 
 The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 dBFS with 1193 cycles, with noise and one fixed-seed draw of the unit mismatch, and without a window. The INL and DNL are those of the same draw, against the line through the first and last transitions. The plots show the record's spectrum and the draw's linearity at tt, and are drawn by ``doc/plots.py`` from the adc_model run.
 
-The check of ``signoff/albite.toml`` plants a wiring slip in the DAC to show that the mid-scale DNL row and the model see it: the driver of weight 8's last upper octet takes the level bit of weight 7's upper half (``tests/faults/msb_octet_on_weight7_level.patch``). On a copy with the slip, dac_dnl reads a mid-scale DNL of -32.0 LSB at tt, and adc_model at tt gives an SNDR of 31.4 dB against 60.4 dB, an ENOB of 4.93 against 9.74, and a largest INL and DNL of 16.0 LSB and 15.9 LSB against 0.09 LSB and 0.09 LSB, while the model still follows the transistor codes within 0.20 LSB. These figures come from ``signoff sim signoff/albite.toml adc_model --corner tt`` and ``dac_dnl`` on the copy, with the extracted array.
+The check of ``signoff/albite.toml`` plants a wiring slip in the DAC to show that the mid-scale DNL row and the model see it: the driver of weight 8's last upper octet takes the level bit of weight 7's upper half (``tests/faults/msb_octet_on_weight7_level.patch``). On a copy with the slip, the sign-off's dac_dnl reads a mid-scale DNL of -32.1 LSB at three sigma at tt, and adc_model at tt gives an SNDR of 31.5 dB against 60.5 dB, an ENOB of 4.93 against 9.76, and a largest INL and DNL of 16.0 LSB and 15.9 LSB against 0.09 LSB and 0.09 LSB, while the model follows the transistor codes exactly. The model figures come from ``signoff sim signoff/albite.toml adc_model --corner tt`` on a copy of this revision with the patch applied.
 
 .. image:: model_spectrum_tt.png
 
 .. image:: model_linearity_tt.png
 
+Sine near Nyquist on transistors
+--------------------------------
+
+``make sine`` runs the whole converter on transistors with a coherent sine near Nyquist, outside CI. The comparator, the capacitor array and the sampling switch are simulated from their extractions, the drivers and the sub-array switch from their schematics, and the logic is co-simulated, as in adc_dc. The input is a sine of 1.146 V peak differential at 984.375 kHz, bin 63 of 128 conversions at 2 MS/s, through 50 ohm a side. Each record of 128 conversions is compared with an ideal 10-bit quantizer of the sine fitted to the converter's own codes (amplitude, phase and offset), rounded, on the same sampling instants. A record this short leaves even an ideal quantizer with harmonics between -69 and -77 dBc, so the two are compared harmonic by harmonic. Transient devices make no noise, so the comparator's estimated noise and the sampled kT/C noise of the model's table are added to the converter's error in power for the last two rows. The figures come from one run of ``make sine`` on revision 65844bd, which took 50 to 54 CPU minutes a corner.
+
+========================================= ================= ================== =================
+figure, converter against ideal quantizer tt                ss_cold            ff_hot
+========================================= ================= ================== =================
+amplitude                                 -0.49 dBFS        -0.52 dBFS         -0.45 dBFS
+SNDR                                      61.3 / 61.4 dB    62.3 / 62.8 dB     61.5 / 61.6 dB
+SFDR                                      72.0 / 71.7 dB    73.8 / 72.1 dB     71.3 / 72.6 dB
+second harmonic                           -80.8 / -76.6 dBc -103.9 / -87.7 dBc -86.7 / -84.1 dBc
+third harmonic                            -80.6 / -94.8 dBc -74.4 / -90.5 dBc  -76.2 / -74.8 dBc
+fourth harmonic                           -80.9 / -83.8 dBc -83.9 / -98.0 dBc  -86.0 / -84.9 dBc
+fifth harmonic                            -79.9 / -84.6 dBc -79.4 / -79.5 dBc  -81.3 / -87.6 dBc
+sixth harmonic                            -83.5 / -82.1 dBc -94.5 / -84.9 dBc  -85.2 / -86.4 dBc
+seventh harmonic                          -85.2 / -79.5 dBc -92.0 / -80.8 dBc  -73.5 / -76.6 dBc
+ENOB                                      9.89 / 9.91       10.06 / 10.14      9.92 / 9.94
+noise added                               308 uV            247 uV             361 uV
+SNDR with the noise added                 60.5 dB           61.7 dB            60.4 dB
+ENOB with the noise added                 9.76              9.95               9.74
+model SNDR at -0.5 dBFS, 4096 conversions 60.4 dB           60.8 dB            60.2 dB
+========================================= ================= ================== =================
+
+The converter's SNDR lies within 0.12 dB, 0.44 dB and 0.12 dB of the ideal quantizer's on the same record at tt, ss_cold and ff_hot. The largest departure is the third harmonic at ss_cold, -74.4 dBc against -90.5 dBc, where the switch alone gives -77.7 dBc on its own bench. With the noise added the SNDR lies 0.1 dB, 0.9 dB and 0.2 dB above the model's, whose record is longer and holds a draw of the unit mismatch. The ENOB with the noise added, 9.76 at tt, is the one that the figure of merit takes.
+
 Transfer and gain
 -----------------
 
-At tt, adc_dc converts -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V to codes 5, 258, 512, 765 and 1019. The steps between these codes differ by one code at most, and the 0.50 LSB against the endpoint line is the truncation of the five codes. The input range of 1.214 V gives a gain error of -1.1% against plus or minus 1.2 V at tt, and -1.4% and -0.7% at ss_cold and ff_hot. The gain error follows the top-plate parasitics and the MIM corner, and inputs up to plus or minus 1.2 V convert without reaching an end code at every corner.
+At tt, adc_dc converts -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V to codes 5, 258, 512, 766 and 1019. The steps between these codes differ by one code at most, and the 0.50 LSB against the endpoint line is the truncation of the five codes. The input range of 1.213 V gives a gain error of -1.1% against plus or minus 1.2 V at tt, and -1.4% and -0.7% at ss_cold and ff_hot. The gain error follows the top-plate parasitics and the MIM corner, and inputs up to plus or minus 1.2 V convert without reaching an end code at every corner.
 
-Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5 V and then 0.7 mV at tt, and reads 0, 1023 and 512, the last being the ideal code, so a conversion after an over-range input is not disturbed. The top plates stay between 50 mV and 1.651 V and the boosted gates reach 3.33 V in that run. The bootstrap overstress test steps its input between the pin levels of plus and minus 1.5 V at ff_hot and holds every device within its rating.
+Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5 V and then 0.7 mV at tt, and reads 0, 1023 and 512, the last being the ideal code, so a conversion after an over-range input is not disturbed. The top plates stay between 47 mV and 1.651 V and the boosted gates reach 3.36 V in that run. The bootstrap overstress test steps its input between the pin levels of plus and minus 1.5 V at ff_hot on the extracted switch and holds every device within its rating.
 
 .. image:: transfer.png
 
@@ -206,7 +235,7 @@ Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5
 
 .. image:: comparator_tt.png
 
-The plots are made by ``doc/plots.py`` from the adc_dc runs at the three corners and the comparator_delay run at tt, both with the extracted comparator.
+The plots are made by ``doc/plots.py`` from the adc_dc runs at the three corners and the comparator_delay run at tt, both with the comparator, the array and the sampling switch extracted, in the sign-off run of this revision.
 
 Comparator layout
 -----------------
@@ -285,29 +314,29 @@ Every figure comes from the extraction in that sign-off run, whose bench prints 
 Power
 -----
 
-The analog blocks draw no static current, so their current follows the rate. At 2 MS/s and tt they draw 37.4 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). At 250 kS/s they draw 4.13 uA, taken by adc_rate over the 4 us from the first idle frame to the end of the conversion at 250 kS/s. The logic's current comes from the flow's power report at tt with the activity of real conversions at each speed (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of the converter benches does not draw from any source.
+The analog blocks draw no static current, so their current follows the rate. At 2 MS/s and tt they draw 37.8 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). At 250 kS/s they draw 4.19 uA, taken by adc_rate over the 4 us from the first idle frame to the end of the conversion at 250 kS/s. The logic's current comes from the flow's power report at tt with the activity of real conversions at each speed (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of the converter benches does not draw from any source.
 
 =============================== ============ ============ ============ ============ ============================================
 source                          2 MS/s       2 MS/s       250 kS/s     250 kS/s     runs
                                 current      power        current      power
 =============================== ============ ============ ============ ============ ============================================
-vdd, analog blocks              9.5 uA       17.1 uW      1.21 uA      2.2 uW       adc_dc and adc_rate at tt, extracted
-vrefp                           14.0 uA      21.0 uW      1.46 uA      2.2 uW       adc_dc and adc_rate at tt, extracted
+vdd, analog blocks              9.9 uA       17.8 uW      1.27 uA      2.3 uW       adc_dc and adc_rate at tt, extracted
+vrefp                           14.0 uA      20.9 uW      1.46 uA      2.2 uW       adc_dc and adc_rate at tt, extracted
 vrefn, returned                 14.0 uA                   1.46 uA                   adc_dc and adc_rate at tt, extracted
 vdd, logic                      44.0 uA      79.2 uW      15.6 uA      28.1 uW      logic_flow, power report at tt
-total                           81.4 uA      117.2 uW     19.7 uA      32.4 uW
+total                           81.8 uA      118.0 uW     19.8 uA      32.6 uW
 =============================== ============ ============ ============ ============ ============================================
 
-The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. No transistor sine near Nyquist has been run yet, so it takes the model's ENOB of 9.74 at tt, which holds at both speeds because the codes do not move with the speed (adc_rate).
+The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. It takes the ENOB of the transistor sine near Nyquist at tt with the comparator's noise added, 9.76 (``make sine``), which holds at both speeds because the codes do not move with the speed (adc_rate).
 
 =============================== ============== ==============
 figure of merit                 2 MS/s         250 kS/s
 =============================== ============== ==============
-whole converter                 69 fJ          152 fJ
-analog blocks alone             22 fJ          20 fJ
+whole converter                 68 fJ          150 fJ
+analog blocks alone             22 fJ          21 fJ
 =============================== ============== ==============
 
-The logic takes about 68% of the power at 2 MS/s and 87% at 250 kS/s. At 2 MS/s a third of its 79 uW charges the output loads, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. The reference current at 2 MS/s is 14.0 uA against 10.8 uA with the schematic array, because the drawn bottom plates carry 413 fF a side to fixed nodes and every unit about 0.96 fF of wiring to its own bottom plate, so the analog blocks miss their design target of 35 uA at tt. At ff_hot the analog blocks draw 14.0 uA at 250 kS/s, most of it leakage from vdd (11.5 uA) that does not fall with the rate.
+The logic takes about 67% of the power at 2 MS/s and 86% at 250 kS/s. At 2 MS/s a third of its 79 uW charges the output loads, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. The reference current at 2 MS/s is 14.0 uA against 10.8 uA with the schematic array, because the drawn bottom plates carry 413 fF a side to fixed nodes and every unit about 0.96 fF of wiring to its own bottom plate, so the analog blocks miss their design target of 35 uA at tt. At ff_hot the analog blocks draw 14.1 uA at 250 kS/s, most of it leakage from vdd (11.6 uA) that does not fall with the rate.
 
 Logic implementation
 --------------------
@@ -327,7 +356,7 @@ The detailed router leaves no violation. The block holds 311 cells in a core of 
 Power-up
 --------
 
-adc_dc starts every corner from unpowered supplies, which ramp to their values in 100 ns. The logic is reset while the supplies settle and then holds ``sample`` low for two cycles so that the bootstrap capacitors charge before the first track. The first conversion after reset is valid. While the supply ramps, the source junction of the bootstrap switch's top-side pMOS conducts into its own well by up to 0.95 V, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp and is listed in ``signoff/pending``.
+adc_dc starts every corner from unpowered supplies, which ramp to their values in 100 ns. The logic is reset while the supplies settle and then holds ``sample`` low for two cycles so that the bootstrap capacitors charge before the first track. The first conversion after reset is valid. While the supply ramps, the source junction of the bootstrap switch's top-side pMOS conducts into its own well by up to 0.98 V on the extraction at ff_hot, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp and is listed in ``signoff/pending``.
 
 Open items
 ----------
@@ -336,7 +365,7 @@ Every row of the specification is met, the stretch row of 58 dB SNDR on the mode
 
 - The comparator's decision time misses its design target of 1.5 ns at ss_cold (1.77 ns) and ff_hot (1.52 ns), against the specification's 3 ns limit, which it meets.
 - The logic draws 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s against design targets of 40 uA and 12 uA.
-- While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by up to 0.95 V.
-- The converter's mid-scale DNL reaches -0.22 and +0.26 LSB at three sigma on the extracted array, and one array's alone -0.22 and +0.31 LSB, against a design target of 0.25 LSB, with the limit of 0.5 LSB met. What remains after equal wiring is the kit's MIM mismatch at the 2.09 um unit.
-- The analog blocks draw 37.4 uA at 2 MS/s and tt against a design target of 35 uA, because of the drawn bottom plates' wiring.
-- The sampling switch, the drivers and the sub-array switch are simulated from their schematics and are not drawn yet. The switch is not yet sized for a full-scale sine near Nyquist, no transistor sine near Nyquist has been run, and the drivers are not yet resized for leakage.
+- While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by up to 0.98 V.
+- One array's mid-scale DNL on its own bench reaches -0.22 and +0.31 LSB at three sigma, against a design target of 0.25 LSB, with the limit of 0.5 LSB met. What remains after equal wiring is the kit's MIM mismatch at the 2.09 um unit.
+- The analog blocks draw 37.8 uA at 2 MS/s and tt against a design target of 35 uA, because of the drawn bottom plates' wiring.
+- The drivers and the sub-array switch are simulated from their schematics and are not drawn yet, and the drivers are not yet resized for leakage.

@@ -148,7 +148,7 @@ Sampling switch, drivers and DAC
 --------------------------------
 
 Main switch would not simulate
-   An nfet_g5v0d10v5 at W of 20 um or 16 um with four fingers stopped with a fatal BSIM4 error ("Pclm negative") in one of the kit's bins. The switch is now 14 um in two fingers.
+   An nfet_g5v0d10v5 at W of 20 um or 16 um with four fingers stopped with a fatal BSIM4 error ("Pclm negative") in one of the kit's bins. The switch became 14 um in two fingers. At 28 um it now has four fingers of 7 um, which simulate.
 
 False overshoot in the overstress run
    Trapezoidal integration rang on the sample edges and read as up to 64 mV of overshoot. The overstress deck uses gear integration with 20 ps steps.
@@ -166,7 +166,7 @@ Bootstrap capacitor bottom plate below ground
    At the start of tracking the bottom plate was released before the boosted gate had turned the switch's charging device on, so the gate drew its charge out of the capacitor and the plate floated to -0.47 V. That forward-biased the grounding device's drain by 0.47 V and the top-side pMOS source by 0.48 V. A small 5 V inverter driven by the boosted gate now drives the grounding device, so the plate stays grounded until the gate has risen and is grounded again only after it has fallen. The worst junction in the overstress run at ff_hot is now 0.15 V.
 
 Weak grounding device after the first junction fix
-   The inverter alone, with the old 2 um grounding device, still left a -0.18 V dip and cost 54 mV of overdrive and 0.7 ns of settling, because the device was too weak for the gate's charging current. The grounding device is now 4 um, the inverter 0.5 um and the bootstrap capacitor 17 um square, which restores the overdrive (1.733 V against 1.740 V) and the settling (16.8 ns to 0.6 mV).
+   The inverter alone, with the old 2 um grounding device, still left a -0.18 V dip and cost 54 mV of overdrive and 0.7 ns of settling, because the device was too weak for the gate's charging current. The grounding device became 4 um, the inverter 0.5 um and the bootstrap capacitor 17 um square, which restored the overdrive (1.733 V against 1.740 V) and the settling (16.8 ns to 0.6 mV). The capacitor has since grown for the sine near Nyquist.
 
 Junction forward-biased during power-up
    While the supply ramps in 20 ns, the source junction of the top-side pMOS conducts into its own well by up to 0.95 V, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp. The overstress test judges junctions from the first track on and names this exception, and it stays listed in ``signoff/pending``. With a 0.97 pF capacitor it reached 0.966 V on the extraction, and with the 1.35 pF capacitor 0.981 V. A 6 um top-side pMOS in place of the 2 um one lowered it to 0.747 V with 0.97 pF, still above 0.3 V, and loaded the boosted gate, so it was not kept.

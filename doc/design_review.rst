@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - A noise fault planted in the comparator's first stage cannot fail its row. The extracted noise is 245 to 358 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
      - The comparator fault breaks the technique instead. The control pMOS M12 has its gate on its own drain, in the schematic and the layout alike, so the pair no longer pulls the losing node back and no decision comes. comparator_delay then prints the rest of the half period (C4).
-     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure first put the last unit of weight 8's upper half on the dummy's net, and since R16 gives the driver of weight 8's last upper octet the level bit of weight 7's upper half. The dac_msb_dnl row of ``signoff/albite.toml`` catches it with a mid-scale DNL of -32.0 LSB at tt on the extracted array. On a copy with the fault, adc_model at tt gives an SNDR of 31.4 dB against 60.4 dB, an ENOB of 4.93 against 9.74, and INL and DNL of 16.0 and 15.9 LSB against 0.09 and 0.09 LSB, while the model still follows the transistor codes within 0.20 LSB.
+     - The [[fault]] entries of ``signoff/albite_comparator.toml``, each a patch in ``tests/faults``: the control pair fault reads 15.6 ns, and a cross-quad finger wired to the wrong input fails LVS. The fault that moves a model figure first put the last unit of weight 8's upper half on the dummy's net, and since R16 gives the driver of weight 8's last upper octet the level bit of weight 7's upper half. The dac_msb_dnl row of ``signoff/albite.toml`` catches it with a mid-scale DNL of -32.1 LSB at tt on the extracted array. On a copy with the fault, adc_model at tt gives an SNDR of 31.5 dB against 60.5 dB, an ENOB of 4.93 against 9.76, and INL and DNL of 16.0 and 15.9 LSB against 0.09 and 0.09 LSB, while the model follows the transistor codes exactly.
    * - R13
      - medium
      - With the range at exactly 1.2 V a comparator offset of one sigma clips the +1.2 V input by two codes, and the middle codes sit up to 1.5 LSB from the endpoint line.
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - A transistor sine of the whole converter at 984 kHz and 1.15 V peak gives a third harmonic of -66.8 dBc at ss_cold against -76.7 dBc from an ideal quantizer of the fitted sine on the same 128 points, because the bootstrapped switch still tracks at the sampling edge with a time constant that follows the input.
      - The switch is sized by a bench of its own, switch_sine, for an SFDR of at least 70 dBc at every corner, and the whole converter is judged harmonic by harmonic against an ideal quantizer on the same record. The switch is now 28/0.5 um, twice the width of the first, with a 1.35 pF bootstrap capacitor.
-     - The switch_sfdr row of ``signoff/albite_bootstrap_switch.toml`` on the extracted switch gives 103.6 dBc at tt, 77.7 dBc at ss_cold, 102.0 dBc at ff_hot and 74.0 dBc at fs_cold, a crossing that the configuration adds as a corner, against 66.5 dBc at ss_cold for the first switch's schematic on the same bench. With a 0.97 pF capacitor the crossings gave 68.9 dBc at fs_cold. The planted quarter-size bootstrap capacitor fails the row at 27.2 dBc at fs_cold. ``make sine`` runs the whole converter near Nyquist at three corners and the datasheet records it beside an ideal quantizer on the same record.
+     - The switch_sfdr row of ``signoff/albite_bootstrap_switch.toml`` on the extracted switch gives 103.6 dBc at tt, 77.7 dBc at ss_cold, 102.0 dBc at ff_hot and 74.0 dBc at fs_cold, a crossing that the configuration adds as a corner, against 66.5 dBc at ss_cold for the first switch's schematic on the same bench. With a 0.97 pF capacitor the crossings gave 68.9 dBc at fs_cold. The planted quarter-size bootstrap capacitor fails the row at 27.2 dBc at fs_cold. ``make sine`` runs the whole converter near Nyquist at three corners. On revision 65844bd its SNDR lies 0.12 dB, 0.44 dB and 0.12 dB below an ideal quantizer's on the same record at tt, ss_cold and ff_hot, and the third harmonic at ss_cold is -74.4 dBc against -66.8 dBc before, as the datasheet records.
    * - R18
      - medium
      - Gating cannot bring the logic to 30 uA at 2 MS/s and 8 uA at 250 kS/s, because combinational switching, the output loads, the step counter and the root of the clock stay.
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - Removing the 30 fF wiring estimate once the array is drawn also removes the routes that no drawn cell holds, so the parasitics read low by 10 fF to 20 fF a side.
      - The analog top keeps route estimates on top_p, top_n, sub_p and sub_n, sized from the floorplan, and loses only the array's share.
-     - The analog top carries 8 fF on top_p and top_n and 3 fF on sub_p and sub_n for about 100 um and 30 um of route at 0.08 fF/um, beside the extracted array's own 70.8 fF, as the datasheet lists. The input_range row from dac_dnl on the extracted array gives 1.2138 V, 1.2173 V and 1.2087 V at tt, ss_cold and ff_hot.
+     - The analog top carries 8 fF on top_p and top_n and 3 fF on sub_p and sub_n for about 100 um and 30 um of route at 0.08 fF/um, beside the extracted array's own 70.8 fF, as the datasheet lists. The input_range row from dac_dnl on the extracted array and switch gives 1.2129 V, 1.2165 V and 1.2080 V at tt, ss_cold and ff_hot.
    * - R20
      - low
      - A range floor of 1.205 V leaves 5 mV beyond full scale, 2.2 sigma of the comparator's offset, so a converter with a three-sigma offset clips by one code at one end and the endpoint line tilts.
@@ -165,13 +165,13 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R22
      - medium
      - A switch twice as wide adds about 0.75 units of effective top-plate parasitics and leaves the range at 1.2035 V at ff_hot.
-     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.9 mV at ff_hot, about 0.37 units, half the estimate, so the sub-array keeps its 16 units. One unit more would lift every corner by about 2.4 mV and leave the highest crossing 0.5 mV under the ceiling, and a seventeenth unit would not fit the two centre columns.
-     - input_range from dac_dnl with the switch and the array extracted gives 1.2128 V, 1.2164 V and 1.2079 V at tt, ss_cold and ff_hot. At the crossings (``doc/crossings.rst``) it lies between 1.20703 V at ss_cold_rc_low, 0.03 mV above the floor, and 1.21711 V at ff_hot_rc_high. The sub-array switch is still a schematic, and the range is set again when it is drawn.
+     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.75 mV at ff_hot, about 0.3 units, less than half the estimate, so the sub-array keeps its 16 units. One unit more would lift every corner by about 2.4 mV and leave the highest crossing 0.5 mV under the ceiling, and a seventeenth unit would not fit the two centre columns.
+     - input_range from dac_dnl with the switch and the array extracted gives 1.2129 V, 1.2165 V and 1.2080 V at tt, ss_cold and ff_hot. At the crossings (``doc/crossings.rst``) it lies between 1.20703 V at ss_cold_rc_low, 0.03 mV above the floor, and 1.21711 V at ff_hot_rc_high. The sub-array switch is still a schematic, and the range is set again when it is drawn.
    * - R23
      - medium
      - A larger switch gate falls later after sample, up to 1.3 ns at four times the width, and a join that comes first charges the sub-array from the input.
      - subarray_join_order stays met at every corner, or the join starts from a gate-low signal of the switch cell. The join still waits for the wider gate, so no gate-low signal is added.
-     - switch_sine prints the gate's fall after sample, 0.80 ns, 1.13 ns and 0.67 ns at tt, ss_cold and ff_hot on the extraction, against 0.55 ns, 0.79 ns and 0.46 ns before. The subarray_join_order row from dac_dnl with the switch extracted gives 1.46 ns, 2.15 ns and 1.23 ns of margin.
+     - switch_sine prints the gate's fall after sample, 0.80 ns, 1.13 ns and 0.67 ns at tt, ss_cold and ff_hot on the extraction, against 0.55 ns, 0.79 ns and 0.46 ns before. The subarray_join_order row from dac_dnl with the switch extracted gives 1.45 ns, 2.14 ns and 1.21 ns of margin.
    * - R24
      - medium
      - adc_rate with two conversions at 250 kS/s runs about 9 us of transient, 10 to 11 CPU minutes a corner, beyond the 10-minute budget.
@@ -181,7 +181,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - low
      - A figure of merit of 1.8 V times every current counts the reference charge twice, once out of vrefp and again into vrefn.
      - The power counts what vdd and vrefp deliver, logic included, and the ENOB is that of a transistor sine near Nyquist with the comparator's estimated noise added in power.
-     - The datasheet's power tables at both speeds count vdd and vrefp, logic included. No transistor sine near Nyquist has been run yet, so the figure of merit takes the model's ENOB and says so, and the sine is listed under albite_bootstrap_switch.
+     - The datasheet's power tables at both speeds count vdd and vrefp, logic included, and the figure of merit takes the ENOB of ``make sine`` at tt with the noise added, 9.76.
    * - C7
      - low
      - comparator_offset and adc_model's offset staircase clocked the comparator at 100 MHz, so each reset lasted 5 ns against the product's 15.6 ns and an incomplete reset would have shown as hysteresis.

@@ -19,7 +19,7 @@ Each DAC keeps weights 3, 2 and 1, its LSB unit and its dummy (16 units) on a su
 
 ## Results
 
-The comparator, the capacitor array and the sampling switch are drawn, and every bench simulates their extracted layouts (capacitance only). The drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate or adc_model with the three drawn blocks extracted and the others on their schematics. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or `signoff/albite_cdac_array.toml` for dac_array) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
+The comparator, the capacitor array and the sampling switch are drawn, and every bench simulates their extracted layouts (capacitance only). The drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate or adc_model with the three drawn blocks extracted and the others on their schematics. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or `signoff/albite_cdac_array.toml` for dac_array and `signoff/albite_bootstrap_switch.toml` for switch_sine) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. The two rows of the sine near Nyquist come from one run of `make sine` on revision 65844bd, which has the same circuits. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
 
 | figure | specification | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|
@@ -28,28 +28,31 @@ The comparator, the capacitor array and the sampling switch are drawn, and every
 | comparator input-referred noise, estimated from .noise | 500 uV max | 305 uV | 245 uV | 358 uV | extracted | comparator_noise |
 | comparator offset sigma, 30 samples | 8 mV max | 2.29 mV | | | extracted | comparator_offset |
 | comparator energy per decision | 1 pJ max at tt | 0.77 pJ | | | extracted | comparator_energy |
-| DAC mid-scale DNL, 3 sigma of 30 samples | 0.5 LSB max | -0.22 / +0.26 LSB | | | extracted | dac_dnl |
+| DAC mid-scale DNL, 3 sigma of 30 samples | 0.5 LSB max | -0.13 / +0.14 LSB | | | extracted | dac_dnl |
 | one array's mid-scale DNL alone, 3 sigma of 30 samples | 0.5 LSB max | -0.22 / +0.31 LSB | | | extracted | dac_array |
-| input range, half the span between the end transitions | 1.207 to 1.220 V | 1.214 V | 1.217 V | 1.209 V | extracted | dac_dnl |
-| largest DAC half settled to 1/4 LSB | 12 ns max | 2.7 ns | 4.4 ns | 2.1 ns | extracted | dac_dnl |
-| five DC codes against their endpoint line | 1 LSB at tt, 2 LSB | 0.50 LSB | 0.50 LSB | 0.50 LSB | extracted | adc_dc |
-| current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 37.4 uA | 39.6 uA | 47.2 uA | extracted | adc_dc |
+| input range, half the span between the end transitions | 1.207 to 1.220 V | 1.213 V | 1.216 V | 1.208 V | extracted | dac_dnl |
+| largest DAC half settled to 1/4 LSB | 12 ns max | 2.7 ns | 3.4 ns | 2.1 ns | extracted | dac_dnl |
+| five DC codes against their endpoint line | 1 LSB at tt, 2 LSB | 0.50 LSB | 0.75 LSB | 0.50 LSB | extracted | adc_dc |
+| current from vdd, vrefp and vrefn, transistor blocks | 180 uA max at tt | 37.8 uA | 39.9 uA | 47.6 uA | extracted | adc_dc |
 | -1.5 V, +1.5 V and then 0.7 mV converted | 0, 1023, 512 | 0, 1023, 512 | | | extracted | adc_overrange |
-| model codes against transistor codes, five inputs | 1 LSB max | 1 LSB | 0 LSB | 1 LSB | model | adc_model |
-| model's unrounded code outside the transistor code | 0.5 LSB max | 0.20 LSB | 0.00 LSB | 0.16 LSB | model | adc_model |
-| SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.4 dB | 60.8 dB | 60.2 dB | model | adc_model |
-| ENOB, largest INL and DNL of one mismatch draw | | 9.74, 0.09 LSB, 0.09 LSB | 9.80, 0.07 LSB, 0.06 LSB | 9.71, 0.04 LSB, 0.04 LSB | model | adc_model |
-| codes of 1.2016 V at 2 MS/s, at 250 kS/s after seven idle frames and at 2 MS/s again, largest minus smallest | 1 LSB max | 0 LSB (1019 each) | 0 LSB (1017 each) | 0 LSB (1021 each) | extracted | adc_rate |
-| switch gate droop over the 118-cycle tracking phase | | 2.95 mV | 2.31 mV | 4.65 mV | extracted | adc_rate |
-| current from vdd, vrefp and vrefn at 250 kS/s, transistor blocks | 5 uA max at tt, design target | 4.13 uA | 4.28 uA | 14.0 uA | extracted | adc_rate |
+| model codes against transistor codes, five inputs | 1 LSB max | 1 LSB | 1 LSB | 1 LSB | model | adc_model |
+| model's unrounded code outside the transistor code | 0.5 LSB max | 0.33 LSB | 0.23 LSB | 0.27 LSB | model | adc_model |
+| SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.5 dB | 60.8 dB | 60.2 dB | model | adc_model |
+| ENOB, largest INL and DNL of one mismatch draw | | 9.76, 0.09 LSB, 0.09 LSB | 9.80, 0.07 LSB, 0.07 LSB | 9.71, 0.05 LSB, 0.04 LSB | model | adc_model |
+| SNDR of a sine at 984 kHz near Nyquist, 128 conversions, against an ideal quantizer on the same record | | 61.3 / 61.4 dB | 62.3 / 62.8 dB | 61.5 / 61.6 dB | extracted | make sine, outside CI |
+| the same with the comparator's estimated noise added, and its ENOB | | 60.5 dB, 9.76 | 61.7 dB, 9.95 | 60.4 dB, 9.74 | extracted | make sine, outside CI |
+| SFDR of the sampling switches alone, same sine (fs_cold 74.0 dBc) | 70 dBc min | 103.6 dBc | 77.7 dBc | 102.0 dBc | extracted | switch_sine |
+| codes of 1.2016 V at 2 MS/s, at 250 kS/s after seven idle frames and at 2 MS/s again, largest minus smallest | 1 LSB max | 0 LSB (1019 each) | 0 LSB (1018 each) | 0 LSB (1022 each) | extracted | adc_rate |
+| switch gate droop over the 118-cycle tracking phase | | 1.43 mV | 1.00 mV | 2.44 mV | extracted | adc_rate |
+| current from vdd, vrefp and vrefn at 250 kS/s, transistor blocks | 5 uA max at tt, design target | 4.19 uA | 4.32 uA | 14.1 uA | extracted | adc_rate |
 | failed checks of the self-checking logic bench, 1109 conversions at both speeds | 0 | 0 | | | RTL | logic_bench |
 | logic outputs unknown after reset in Icarus | 0 | 0 | | | RTL | logic_reset |
 | router violations, setup and hold slack at the slow and fast corners | 0, 0 ns min | 0; 0.136, 0.563, 2.075, 0.177 ns | | | routed logic | logic_flow |
 | logic current at 2 MS/s and at 250 kS/s | 40 and 12 uA max, design targets | 44.0 and 15.6 uA | | | routed logic | logic_flow |
 
-The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, the mid-scale DNL meets its 0.5 LSB limit but misses the design target of 0.25 LSB at three sigma, the analog blocks' 37.4 uA misses its design target of 35 uA, and the logic's 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s miss their design targets of 40 uA and 12 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 5, 258, 512, 765 and 1019. The 0.50 LSB at tt is the truncation of the five codes against their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 81.4 uA at 2 MS/s and 19.7 uA at 250 kS/s at tt. Counting the power that vdd and vrefp deliver, 117.2 uW and 32.4 uW, the Walden figure of merit at the model's ENOB is 69 fJ and 152 fJ per conversion step. The 1.207 V floor of the input range, the code spread across speeds, the current at 250 kS/s and the two logic currents are limits of the project's own, set by the design review, and the last two are design targets.
+The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, one array's mid-scale DNL on its own bench meets its 0.5 LSB limit but misses the design target of 0.25 LSB at three sigma, the analog blocks' 37.8 uA misses its design target of 35 uA, and the logic's 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s miss their design targets of 40 uA and 12 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 5, 258, 512, 766 and 1019. The 0.50 LSB at tt is the truncation of the five codes against their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 81.8 uA at 2 MS/s and 19.8 uA at 250 kS/s at tt. Counting the power that vdd and vrefp deliver, 118.0 uW and 32.6 uW, the Walden figure of merit at the ENOB of the transistor sine near Nyquist with the noise added (9.76) is 68 fJ and 150 fJ per conversion step. The 1.207 V floor of the input range, the code spread across speeds, the current at 250 kS/s and the two logic currents are limits of the project's own, set by the design review, and the last two are design targets.
 
-The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. The capacitor array's layout is 271.4 um by 37.3 um (10131 um2) a side and carries 1323 fF of extracted wiring capacitance, 70.8 fF of it from the top plate to fixed nodes, as `signoff run signoff/albite_cdac_array.toml` and `signoff extract` print. That run signs the array off (SIGNOFF PASS) on DRC in both decks, LVS and the array's own mid-scale DNL on the extraction, and plants a layout slip that LVS must catch. `signoff run signoff/albite.toml` also plants two faults: a driver of a weight-8 octet that takes the level bit of weight 7, which the DAC's mid-scale DNL row catches, and two weights switched in the wrong order in the logic, which the logic bench catches. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
+The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. The capacitor array's layout is 271.4 um by 37.3 um (10131 um2) a side and carries 1323 fF of extracted wiring capacitance, 70.8 fF of it from the top plate to fixed nodes, as `signoff run signoff/albite_cdac_array.toml` and `signoff extract` print. That run signs the array off (SIGNOFF PASS) on DRC in both decks, LVS and the array's own mid-scale DNL on the extraction, and plants a layout slip that LVS must catch. The sampling switch's layout is 45.7 um by 27.5 um (1256 um2) and carries 125 fF of extracted wiring capacitance, 4.9 fF of it on the drain that meets the top plate. `signoff run signoff/albite_bootstrap_switch.toml` signs it off (SIGNOFF PASS) on DRC in both decks, LVS and switch_sfdr on the extraction at tt, ss_cold, ff_hot and the fs_cold crossing, and plants a bootstrap capacitor drawn at a quarter of its area, which switch_sfdr must catch. `signoff run signoff/albite.toml` also plants two faults: a driver of a weight-8 octet that takes the level bit of weight 7, which the DAC's mid-scale DNL row catches, and two weights switched in the wrong order in the logic, which the logic bench catches. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
 
 ## Requirements
 
