@@ -66,7 +66,7 @@ converter: all
 SINE_CORNERS := tt ss_cold ff_hot
 SINE_CONFIG := build/sine/albite_sine.toml
 
-# Not part of CI: 64 us of transient a corner, about 45 CPU minutes at tt, with the corners in
+# Not part of CI: 64 us of transient a corner, 50 to 54 CPU minutes each, with the corners in
 # parallel on one core each. A scratch configuration adds the bench to signoff/albite.toml, so it
 # runs on the sign-off's extractions and corners. signoff stops a run after its minutes, whose
 # default of 30 is too short here. SINE_CONVERSIONS=16 SINE_CORNERS=tt gives a short trial.
@@ -87,7 +87,7 @@ sine: all
 	$(PYTHON) benches/adc_sine.py --table $(SINE_CORNERS:%=build/sine/%) || status=1; \
 	exit $$status
 
-# Not part of CI: about 20 minutes on three cores. CROSSINGS_BENCHES and CROSSINGS_CORNERS,
+# Not part of CI: about 25 minutes on three cores. CROSSINGS_BENCHES and CROSSINGS_CORNERS,
 # lists with commas, run a part, whose page goes to build/crossings in place of doc/crossings.rst.
 crossings: all
 	$(PYTHON) benches/crossings.py $(if $(CROSSINGS_BENCHES),--bench $(CROSSINGS_BENCHES)) \
