@@ -8,6 +8,7 @@ RECORD = 128
 SIGNAL_BIN = 63
 HARMONICS = range(2, 10)
 COLUMNS = ["index", "held_v", "gate_fall_p_ns", "gate_fall_n_ns", "boost_v"]
+GATE_FALL_LIMIT_NS = 20
 
 
 class MeasurementError(Exception):
@@ -38,6 +39,9 @@ def read_frames(path):
         raise MeasurementError(f"{path}: value that is not finite")
     if not np.array_equal(table[:, 0], np.arange(RECORD)):
         raise MeasurementError(f"{path}: frames out of order")
+    falls = table[:, [COLUMNS.index("gate_fall_p_ns"), COLUMNS.index("gate_fall_n_ns")]]
+    if np.any(falls <= 0) or np.any(falls > GATE_FALL_LIMIT_NS):
+        raise MeasurementError(f"{path}: a gate fall outside 0 to {GATE_FALL_LIMIT_NS} ns, so an edge was not found")
     return {name: table[:, column] for column, name in enumerate(COLUMNS)}
 
 

@@ -115,6 +115,12 @@ while index < count
   let search = falling - 2n
   let read = falling + 15.625n
   let before = falling - 1n
+
+  * A failed meas keeps the previous frame's value, so each edge starts from a time that the
+  * post script refuses.
+  let sample_fall = -1
+  let off_p = -1
+  let off_n = -1
   meas tran held find difference at=$&read
   meas tran boost_end find boost at=$&before
   meas tran sample_fall when v(sample)=$&half_supply fall=1 from=$&search

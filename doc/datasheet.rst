@@ -120,7 +120,7 @@ Sub-array switch
    While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.2 ns to 2.1 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
 
 Sampling switch
-   A bootstrapped 28/0.5 um ``nfet_g5v0d10v5`` on the substrate with a 1.35 pF MIM bootstrap capacitor. Its on-resistance follows the input through the body effect, and the boost is divided between the capacitor and the gate that it drives, so the width and the capacitor are set together by the switch's own bench, a full-scale sine near Nyquist. The capacitor is about 25 times the switch's gate, and the boosted gate stays 0.92 vdd above the input or more at every corner. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
+   A bootstrapped 28/0.5 um ``nfet_g5v0d10v5`` on the substrate with a 1.35 pF MIM bootstrap capacitor. Its on-resistance follows the input through the body effect, and the boost is divided between the capacitor and the gate that it drives, so the width and the capacitor are set together by the switch's own bench, a full-scale sine near Nyquist. The capacitor is about 25 times the switch's gate, and the boosted gate stays 0.91 vdd above the input or more at every corner. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
 
 Comparator
    A double-tail dynamic comparator. The first stage's cross-coupled ``pfet_01v8_lvt`` control transistors pull the losing node back to vdd, and ``nfet_01v8_lvt`` switches under the 12/0.5 um input pair cut the path that they would otherwise open. A NOR SR latch holds the decision. The clock is gated with ``enable`` inside the cell. The layout is described below.

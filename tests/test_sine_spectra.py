@@ -74,3 +74,16 @@ def test_fitted_sine_recovers_amplitude_and_offset():
     fit, amplitude = adc_sine.fitted_sine(codes, SIGNAL_BIN)
     assert amplitude == pytest.approx(480, abs=0.1)
     assert np.mean(fit) == pytest.approx(511.5, abs=0.1)
+
+
+def test_switch_frame_without_its_gate_edge_is_refused(tmp_path):
+    # a failed meas leaves the deck's sentinel of -1 s, which reads as a fall of about 1e9 ns
+    lines = []
+    for index in range(RECORD):
+        fall = 1e9 if index == 40 else 0.8
+        lines += [f"index = {index}", f"held_v = {math.sin(index):.6f}", f"gate_fall_p_ns = {fall}",
+                  "gate_fall_n_ns = 0.9", "boost_v = 1.6"]
+    path = tmp_path / "switch_sine.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(switch_sine.MeasurementError):
+        switch_sine.read_frames(str(path))
