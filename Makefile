@@ -42,7 +42,7 @@ build/cosim/albite_sar_cosim.so: $(COSIM_SOURCES)
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-LAYOUTS := albite_comparator albite_cdac_array albite_bootstrap_switch
+LAYOUTS := albite_comparator albite_cdac_array albite_bootstrap_switch albite_subarray_switch albite_driver
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -20,6 +20,16 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 MIM_COEFFICIENT = re.compile(r"\bsw_mm_cmim\s*=\s*([-+0-9.eE]+)")
 
+# threshold staircase, as in benches/adc_model_threshold.sp
+PERIOD_S = 31.25e-9
+FRAME_CYCLES = 12
+TRACKING_CYCLES = 2
+COMPARISONS = 10
+STEPS = 81
+FIRST_STEP_V = -5e-3
+STEP_V = 0.1e-3
+READ_BEFORE_EDGE_S = 0.2e-9
+
 # sine record
 POINTS = 4096
 CYCLES = 1193
@@ -101,6 +111,28 @@ def unit_sigma(header):
     raise BenchError(f"{header} includes no models_global.spice")
 
 
+def comparator_thresholds(time, q, half):
+    """Input at which each comparison of a frame first decides 1, from the staircase's q.
+
+    Comparison k of a conversion decides 2**k of the 1023 code transitions, the last one half
+    of them, so the model's threshold weights each comparison's by that count.
+    """
+    frame = FRAME_CYCLES * PERIOD_S
+    if time[-1] < STEPS * frame - READ_BEFORE_EDGE_S:
+        raise BenchError(f"adc_model_threshold: the record ends at {time[-1]:g} s, before the last step's decisions")
+    thresholds = []
+    for comparison in range(COMPARISONS):
+        read = (np.arange(STEPS) * frame + (TRACKING_CYCLES + comparison + 1) * PERIOD_S - READ_BEFORE_EDGE_S)
+        high = np.interp(read, time, q) > half
+        flips = np.flatnonzero(np.diff(high.astype(int)))
+        if high[0] or not high[-1] or len(flips) != 1:
+            raise BenchError(f"adc_model_threshold: comparison {comparison} does not go from 0 to 1 once "
+                             f"over the staircase")
+        thresholds.append(FIRST_STEP_V + STEP_V * (flips[0] + 0.5))
+    weights = 2.0 ** np.arange(COMPARISONS)
+    return thresholds, float(np.sum(weights * thresholds) / np.sum(weights))
+
+
 def dac_parameters(figures):
     """Sampling gain and offset and every step, from the two samples of the DAC deck."""
     source = "adc_model_dac"
@@ -124,9 +156,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    # comparator offset and noise
-    figures, _, _ = simulate("offset", ROOT / "benches/adc_model_offset.sp", folder, header, netlist)
-    offset_v = need(figures, "offset_mv", "adc_model_offset") * 1e-3
+    # comparator threshold on floating top plates, and noise
+    _, _, run = simulate("threshold", ROOT / "benches/adc_model_threshold.sp", folder, header, netlist)
+    try:
+        waves = adc_dc.read_wrdata(run / "threshold.txt")
+    except (OSError, adc_dc.MeasurementError) as error:
+        raise BenchError(f"adc_model_threshold: {error}") from None
+    if "q" not in waves:
+        raise BenchError("adc_model_threshold: threshold.txt has no column q")
+    thresholds, offset_v = comparator_thresholds(waves["time"], waves["q"], float(os.environ["SIGNOFF_VDD"]) / 2)
+    for comparison, threshold in enumerate(thresholds):
+        print(f"comparison_{comparison}_threshold_mv = {threshold * 1e3:.2f}")
     _, _, run = simulate("noise", ROOT / "benches/comparator_noise.sp", folder, header, netlist)
     try:
         noise_v = comparator_noise.input_referred_noise(

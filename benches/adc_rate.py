@@ -11,6 +11,7 @@ FRAME_CYCLES = 16
 SLOW_CYCLES = 128
 GATE_SETTLING_S = 20e-9
 GATE_BEFORE_EDGE_S = 1e-9
+IDLE_FRAMES_READ = (2, 6)
 COLUMNS = (["time", "vinp", "vinn", "sample", "valid"] + adc_dc.DATA_BITS + ["gate"]
            + [f"i{supply}" for supply in adc_dc.SUPPLIES])
 
@@ -68,8 +69,16 @@ def measure(waves):
     stop = start + SLOW_CYCLES * PERIOD_S
     means = {supply: adc_dc.mean_current(waves["time"], waves[f"i{supply}"], start, stop)
              for supply in adc_dc.SUPPLIES}
+
+    # second to sixth idle frame, clear of the edges that end the conversion and start the next
+    first, last = IDLE_FRAMES_READ
+    idle_start = results[0]["sampled_at"] + first * FRAME_CYCLES * PERIOD_S
+    idle_stop = results[0]["sampled_at"] + (last + 1) * FRAME_CYCLES * PERIOD_S
+    idle_means = {supply: adc_dc.mean_current(waves["time"], waves[f"i{supply}"], idle_start, idle_stop)
+                  for supply in adc_dc.SUPPLIES}
     return {"results": results, "codes": codes, "spread": code_spread(codes), "droop": gate_droop,
-            "means": means, "current": adc_dc.supply_current(means)}
+            "means": means, "current": adc_dc.supply_current(means),
+            "idle_means": idle_means, "idle_current": adc_dc.supply_current(idle_means)}
 
 
 def main(folder):
@@ -82,6 +91,9 @@ def main(folder):
     print(f"gate_droop_mv = {1e3 * figures['droop']:.3f}")
     print(f"rate_code_spread_lsb = {figures['spread']}")
     print(f"slow_supply_current_ua = {1e6 * figures['current']:.3f}")
+    for name, value in figures["idle_means"].items():
+        print(f"{name}_idle_current_ua = {1e6 * value:.4f}")
+    print(f"idle_current_ua = {1e6 * figures['idle_current']:.4f}")
 
 
 if __name__ == "__main__":

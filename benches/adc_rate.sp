@@ -6,7 +6,7 @@ albite converter, one input converted at 2 MS/s, at 250 kS/s and at 2 MS/s again
 .param period=31.25n
 .param ramp=100n
 .param release=150n
-.param input=1.2016
+.param input=1.2007
 
 * supplies ramp from zero, each through 5 ohm
 vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
@@ -21,8 +21,9 @@ vclock clk_source 0 pulse(0 {vdd} {period/2 - 100p} 200p 200p {period/2 - 200p} 
 rclock clk_source clk 50
 
 * One input near positive full scale, where the boosted gate of the P switch droops most over
-* the long tracking phase. The 1.6 mV above 1.2 V keeps it at least 0.5 mV from a code transition
-* at tt, ss_cold and ff_hot.
+* the long tracking phase. It is adc_dc's last input, where adc_model's unrounded code lies at
+* least 0.3 LSB (0.7 mV) from a transition at tt, ss_cold and ff_hot and agrees with the
+* transistor code.
 vinput_p vinp_source 0 {vcm + input/2}
 vinput_n vinn_source 0 {vcm - input/2}
 rinput_p vinp_source vinp 50

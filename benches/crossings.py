@@ -44,7 +44,9 @@ class Configuration:
 
 CONVERTER = Configuration("signoff/albite.toml", "build/crossings/albite_crossings.toml")
 SWITCH = Configuration("signoff/albite_bootstrap_switch.toml", "build/crossings/albite_bootstrap_switch_crossings.toml")
-CONFIGURATIONS = [CONVERTER, SWITCH]
+DRIVER = Configuration("signoff/albite_driver.toml", "build/crossings/albite_driver_crossings.toml")
+SUBARRAY = Configuration("signoff/albite_subarray_switch.toml", "build/crossings/albite_subarray_switch_crossings.toml")
+CONFIGURATIONS = [CONVERTER, SWITCH, DRIVER, SUBARRAY]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,6 +62,8 @@ BENCHES = [
     Bench("dac_dnl", "DAC, drivers, sub-array switch and sampling switches", CONVERTER, mismatch=True),
     Bench("adc_dc", "whole converter", CONVERTER),
     Bench("switch_sine", "sampling switches alone, into the sampling capacitance", SWITCH),
+    Bench("subarray_switch", "sub-array switch alone, into the plates", SUBARRAY),
+    Bench("driver_settle", "one driver into one octet", DRIVER),
     Bench("comparator_offset", "comparator", CONVERTER, mismatch=True),
     Bench("dac_dnl", "DAC, drivers, sub-array switch and sampling switches", CONVERTER),
     Bench("comparator_delay", "comparator", CONVERTER),
@@ -222,9 +226,10 @@ def document(runs, validations, params, locked, whole):
         "Each configuration is a scratch file in ``build/crossings`` that includes the sign-off configuration as it "
         "stands, with its locked limits, and adds as corners the crossings that it does not hold already. It is "
         "written at the start of every "
-        "run and CI never reads it. switch_sine belongs to the switch's own configuration, and so has a scratch "
-        "configuration of its own. It is run at the crossings because a slow device at 85 C may track more slowly "
-        "than at -40 C. Each run has its own output folder, and at most three run at once, each on one core.",
+        "run and CI never reads it. switch_sine, subarray_switch and driver_settle belong to their blocks' own "
+        "configurations, and so each has a scratch configuration of its own. switch_sine is run at the crossings "
+        "because a slow device at 85 C may track more slowly than at -40 C. Each run has its own output folder, and "
+        "at most three run at once, each on one core.",
         "",
         "::",
         "",

@@ -13,7 +13,7 @@ C {devices/ipin.sym} 40 -200 0 0 {name=psample lab=sample}
 C {devices/iopin.sym} 40 -240 0 0 {name=pvdd lab=vdd}
 C {devices/iopin.sym} 40 -280 0 0 {name=pvss lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M1
-L=0.15
+L=0.25
 W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l2 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l3 sig_type=std_logic lab=sample_b}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {sample inverter pull-up, minimum device at twice the pull-down width} 240 -50 0 0 0.2 0.2 {}
+T {sample inverter pull-up, 0.25 um long because at 0.15 um it leaks 37 nA at ff_hot while sample is high} 240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 0 {name=M2
 L=0.15
 W=0.42
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1620 -70 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {short NOR pull-down, minimum device} 1540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=M7
-L=0.15
+L=0.25
 W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 320 -390 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -360 0 0 {name=l26 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l27 sig_type=std_logic lab=join_stack}
 C {devices/lab_pin.sym} 320 -360 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {join NOR pull-up, twice the inverter's for the series stack} 240 -310 0 0 0.2 0.2 {}
+T {join NOR pull-up, twice the inverter's for the series stack, 0.25 um long because at 0.15 um the stack leaks 1.5 nA at ff_hot while sample is high} 240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -360 0 0 {name=M8
 L=0.15
 W=1.68
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 580 -1110 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -1140 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {join delay stage, 1 um length for about 0.5 ns a stage} 500 -1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -1140 0 0 {name=M27
-L=0.15
+L=0.25
 W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -524,7 +524,7 @@ C {devices/lab_pin.sym} 840 -1170 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 -1140 0 0 {name=l106 sig_type=std_logic lab=short}
 C {devices/lab_pin.sym} 840 -1110 0 1 {name=l107 sig_type=std_logic lab=short_b}
 C {devices/lab_pin.sym} 840 -1140 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {short complement for the pMOS half of the short gate} 760 -1090 0 0 0.2 0.2 {}
+T {short complement for the pMOS half of the short gate, 0.25 um long because at 0.15 um it leaks 37 nA at ff_hot while sample is high} 760 -1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -1140 0 0 {name=M28
 L=0.15
 W=0.42
@@ -543,7 +543,7 @@ C {devices/lab_pin.sym} 1100 -1170 0 1 {name=l109 sig_type=std_logic lab=short_b
 C {devices/lab_pin.sym} 1060 -1140 0 0 {name=l110 sig_type=std_logic lab=short}
 C {devices/lab_pin.sym} 1100 -1110 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -1140 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {short complement for the pMOS half of the short gate} 1020 -1090 0 0 0.2 0.2 {}
+T {short complement pull-down, minimum device} 1020 -1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -1140 0 0 {name=M29
 L=0.15
 W=1.68
@@ -562,7 +562,7 @@ C {devices/lab_pin.sym} 1360 -1170 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 -1140 0 0 {name=l114 sig_type=std_logic lab=join}
 C {devices/lab_pin.sym} 1360 -1110 0 1 {name=l115 sig_type=std_logic lab=join_b}
 C {devices/lab_pin.sym} 1360 -1140 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {join complement, drives both pMOS halves of the join gates} 1280 -1090 0 0 0.2 0.2 {}
+T {join complement, twice the short complement's because it drives both pMOS halves of the join gates} 1280 -1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -1140 0 0 {name=M30
 L=0.15
 W=0.84
@@ -581,7 +581,7 @@ C {devices/lab_pin.sym} 1620 -1170 0 1 {name=l117 sig_type=std_logic lab=join_b}
 C {devices/lab_pin.sym} 1580 -1140 0 0 {name=l118 sig_type=std_logic lab=join}
 C {devices/lab_pin.sym} 1620 -1110 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -1140 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {join complement, drives both pMOS halves of the join gates} 1540 -1090 0 0 0.2 0.2 {}
+T {join complement, twice the short complement's because it drives both pMOS halves of the join gates} 1540 -1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1400 0 0 {name=M31
 L=0.15
 W=2
@@ -600,7 +600,7 @@ C {devices/lab_pin.sym} 320 -1430 0 1 {name=l121 sig_type=std_logic lab=sub_p}
 C {devices/lab_pin.sym} 280 -1400 0 0 {name=l122 sig_type=std_logic lab=short}
 C {devices/lab_pin.sym} 320 -1370 0 1 {name=l123 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 320 -1400 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {short gate nMOS, low threshold so the sub-arrays equalise within 10 ns at 1.62 V and -40 C} 240 -1350 0 0 0.2 0.2 {}
+T {short gate nMOS, low threshold like the join gates', carries the sub-arrays' levels below about 0.8 V} 240 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -1400 0 0 {name=M32
 L=0.35
 W=4
@@ -619,7 +619,7 @@ C {devices/lab_pin.sym} 580 -1430 0 1 {name=l125 sig_type=std_logic lab=sub_p}
 C {devices/lab_pin.sym} 540 -1400 0 0 {name=l126 sig_type=std_logic lab=short_b}
 C {devices/lab_pin.sym} 580 -1370 0 1 {name=l127 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 580 -1400 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {short gate pMOS, low threshold at minimum lvt length, conducts where the nMOS is weak near 1.2 V} 500 -1350 0 0 0.2 0.2 {}
+T {short gate pMOS, low threshold at the shortest lvt length, carries the levels above about 0.8 V, near 0.9 V alone at 1.62 V and -40 C} 500 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -1400 0 0 {name=M33
 L=0.15
 W=2
@@ -638,7 +638,7 @@ C {devices/lab_pin.sym} 840 -1430 0 1 {name=l129 sig_type=std_logic lab=sub_p}
 C {devices/lab_pin.sym} 800 -1400 0 0 {name=l130 sig_type=std_logic lab=join}
 C {devices/lab_pin.sym} 840 -1370 0 1 {name=l131 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 840 -1400 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {join gate nMOS, low threshold so 0.9 V still passes at 1.62 V and -40 C} 760 -1350 0 0 0.2 0.2 {}
+T {join gate nMOS, low threshold, carries plate levels below about 0.8 V at 1.62 V and -40 C} 760 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1400 0 0 {name=M34
 L=0.35
 W=4
@@ -657,7 +657,7 @@ C {devices/lab_pin.sym} 1100 -1430 0 1 {name=l133 sig_type=std_logic lab=sub_p}
 C {devices/lab_pin.sym} 1060 -1400 0 0 {name=l134 sig_type=std_logic lab=join_b}
 C {devices/lab_pin.sym} 1100 -1370 0 1 {name=l135 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 1100 -1400 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {join gate pMOS, low threshold at minimum lvt length, conducts where the nMOS is weak near 1.5 V} 1020 -1350 0 0 0.2 0.2 {}
+T {join gate pMOS, low threshold at the shortest lvt length, carries plate levels above about 0.8 V, near 0.9 V alone at 1.62 V and -40 C} 1020 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -1400 0 0 {name=M35
 L=0.15
 W=2
@@ -676,7 +676,7 @@ C {devices/lab_pin.sym} 1360 -1430 0 1 {name=l137 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 1320 -1400 0 0 {name=l138 sig_type=std_logic lab=join}
 C {devices/lab_pin.sym} 1360 -1370 0 1 {name=l139 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 1360 -1400 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {join gate nMOS, low threshold so 0.9 V still passes at 1.62 V and -40 C} 1280 -1350 0 0 0.2 0.2 {}
+T {join gate nMOS, low threshold, carries plate levels below about 0.8 V at 1.62 V and -40 C} 1280 -1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -1400 0 0 {name=M36
 L=0.35
 W=4
@@ -695,44 +695,4 @@ C {devices/lab_pin.sym} 1620 -1430 0 1 {name=l141 sig_type=std_logic lab=sub_n}
 C {devices/lab_pin.sym} 1580 -1400 0 0 {name=l142 sig_type=std_logic lab=join_b}
 C {devices/lab_pin.sym} 1620 -1370 0 1 {name=l143 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 1620 -1400 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {join gate pMOS, low threshold at minimum lvt length, conducts where the nMOS is weak near 1.5 V} 1540 -1350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -1660 0 0 {name=C1
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 -1690 0 1 {name=l145 sig_type=std_logic lab=sub_p}
-C {devices/lab_pin.sym} 300 -1630 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {estimated wire load, sub-array top plate to the join gate} 240 -1610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 -1660 0 0 {name=C2
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 -1690 0 1 {name=l147 sig_type=std_logic lab=sub_n}
-C {devices/lab_pin.sym} 560 -1630 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {estimated wire load, sub-array top plate to the join gate} 500 -1610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 -1660 0 0 {name=C3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 -1690 0 1 {name=l149 sig_type=std_logic lab=short}
-C {devices/lab_pin.sym} 820 -1630 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {estimated wire load} 760 -1610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 -1660 0 0 {name=C4
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 -1690 0 1 {name=l151 sig_type=std_logic lab=join}
-C {devices/lab_pin.sym} 1080 -1630 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {estimated wire load} 1020 -1610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1340 -1660 0 0 {name=C5
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1340 -1690 0 1 {name=l153 sig_type=std_logic lab=join_b}
-C {devices/lab_pin.sym} 1340 -1630 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {estimated wire load} 1280 -1610 0 0 0.2 0.2 {}
+T {join gate pMOS, low threshold at the shortest lvt length, carries plate levels above about 0.8 V, near 0.9 V alone at 1.62 V and -40 C} 1540 -1350 0 0 0.2 0.2 {}

@@ -195,6 +195,42 @@ First DRC faults of the switch
 Short sine records that fold a harmonic onto the signal
    A trial of ``make sine`` with 8 conversions put the seventh harmonic on the signal's bin and the second and sixth on one bin, so the table missed a figure and failed. Short trials take 16 conversions.
 
+Bottom-plate driver and sub-array switch
+----------------------------------------
+
+Drivers' input pMOS leaking through the idle frames
+   The first driver's input inverter (3/0.15 um and 2/0.15 um) drove only the output stage's two gates, yet at ff_hot its pMOS leaked about 140 nA with the input high, and half the drivers hold their input high through every tracking phase and idle frame. leaf_idle read 9.56 uA for the drivers alone at ff_hot. The input pMOS is now 1.26/0.35 um and the input nMOS 0.42/0.18 um, and the drivers draw 2.0 nA there.
+
+Octet settling with the first output stage
+   driver_settle on the first driver's schematic, whose output stage was 0.84/0.15 um and 0.42/0.15 um, settled one octet within 1 mV in 5.73 ns at tt against the 3 ns budget. The output stage is now 4.2/0.15 um in two fingers and 1.26/0.15 um, which settles in 1.34 ns at tt and 2.02 ns at ss_cold on the extraction. Each rising edge draws 3.8 fC more from vrefp at tt on the schematic (130.7 fC against 126.9 fC), and the analog blocks' current at 2 MS/s rose by 2.3 uA, as the power section says.
+
+A logic edge too slow for the driver's input
+   The first driver_settle deck drove the input from an inverter sized like inv_1, which gave a 3.2 ns edge into a level port's 114 fF. The flow's slow Liberty allows dfrtp_1 only 86 fF, so the flow would not leave such a cell on that port, and the deck now drives the input from a stage sized like dfrtp_2's output.
+
+Driver layout rules
+   The metal 1 pads of the output pMOS's gate contacts were under the minimum area, and the tap implant widened the cell to 4.38 um, past the array's column pitch. The pads now extend downward, and the taps are inset by 0.14 um, so the cell is 4.13 um wide and five abutted copies in every flip pass Magic's rules.
+
+Sub-array switch leaking while sample is high
+   Alone in the idle state at ff_hot the sub-array switch drew 75 nA, almost all of it through the sample inverter's pMOS and the short complement's pMOS, each 0.84/0.15 um and off with its input high, and the join stack's first pMOS. These three are now 0.25 um long, and the cell draws 0.13 nA there, with the non-overlap and the join's delay no shorter than before.
+
+Short's nMOS dark at ss_cold
+   The first notes on the short and join gates said that their nMOS carries the plates near 0.9 V. At ss_cold the low-threshold nMOS needs 0.9 V plus 0.825 V on its gate, above the 1.62 V supply, so near 0.9 V only the pMOS conducts. subarray_switch takes the gaps from the pMOS alone where the nMOS never reaches its turn-on level.
+
+Top plates unequal in the sub-array switch
+   The first extraction coupled top_p to join_b by 0.259 fF against 0.117 fF for top_n, with track couplings on one side only. A vss strip on each side of the switch row now screens the plates from the generator, and the four gate tracks run on past the N side, which leaves 0.155 fF against 0.117 fF.
+
+Well notches in the sub-array switch
+   The generated pMOS wells reached 0.3 um below the row's well and left notches that nwell.2a and hvi.5 refused. The row's well now starts 0.5 um below the pMOS.
+
+A comparison read as a redirection
+   In the control block of the first subarray_switch deck, ``let`` with ``<`` was read as a redirection of output, so the vector was missing and the run void. The deck uses ``lt``.
+
+Input range under its floor at a crossing
+   With the sub-array switch drawn the range fell by 0.35 mV to 0.5 mV, to 1.2075 V at ff_hot, and dac_dnl at the ss_cold_rc_low crossing gave 1.20659 V against the 1.207 V floor. The dummy unit on the sub-array held no charge that sets the range, so its slot now holds the top unit of weight 4's upper half on a bottom track of its own, joined to its octet's driver outside the array, and that unit's old place is a spare on vss. The sub-array switches one unit more, and the range rose by about 2.3 mV, to 1.2089 V at ss_cold_rc_low and 1.2192 V at ff_hot_rc_high, inside the row at every crossing.
+
+Input loads read with a long time step
+   leaf_idle first took the charge that sample draws from its idle run, whose steps are up to 42 ns, and read 25.2 fF a switch and 13.0 fF for the sub-array switch at tt. A second run of 105 ns with a 5 ps step reads 18.2 fF and 8.9 fF.
+
 Converter
 ---------
 
@@ -295,4 +331,4 @@ Gate droop read in the falling edge
    adc_rate first read the boosted gate where sample crosses half the supply at the end of the long tracking phase, and gave a droop of 12.96 mV at tt. The gate has already begun to fall by then. The droop is now read 1 ns before that crossing, and is 2.95 mV at tt.
 
 Comparator threshold inside the converter
-   The input for adc_rate was first placed by the comparator offset of the bench (-0.05 mV at tt), and a sweep showed that it then lay within 0.2 LSB of a transition. Inside the converter the comparator decides 1 on residues down to -1.0 mV to -1.1 mV at every corner, because its kickback at the rising clock edge moves the floating top plates by 1.7 mV to 3.9 mV differentially and leaves 0.5 mV to 1.5 mV during integration. comparator_offset drives its inputs through 50 ohm and cannot see this. adc_rate takes its input (1.2016 V) from the sweep, at least 0.5 mV from every transition at the three corners. The model takes the bench's offset, so its codes near positive full scale lie slightly below the transistor codes, within the model_distance target.
+   The input for adc_rate was first placed by the comparator offset of the bench (-0.05 mV at tt), and a sweep showed that it then lay within 0.2 LSB of a transition. Inside the converter the comparator decides 1 on residues down to -1.0 mV to -1.1 mV at every corner, because its kickback at the rising clock edge moves the floating top plates by 1.7 mV to 3.9 mV differentially and leaves 0.5 mV to 1.5 mV during integration. comparator_offset drives its inputs through 50 ohm and cannot see this. adc_rate takes its input (1.2016 V) from the sweep, at least 0.5 mV from every transition at the three corners. The model now takes its threshold from a staircase on floating top plates, with each frame's ten comparisons held on 5.4 pF, and that staircase reads -0.05 mV at every corner, the same as the driven bench. A comparison's kickback onto floating plates with a constant residue therefore leaves no threshold of its own, and the lean near full scale comes with the conversion's earlier comparisons, which one threshold cannot follow. The model's codes there stay within the model_distance target.

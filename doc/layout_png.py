@@ -12,6 +12,8 @@ BLOCKS = {
     "comparator": ("albite_comparator", "comparator_layout.png"),
     "cdac_array": ("albite_cdac_array", "cdac_array_layout.png"),
     "bootstrap_switch": ("albite_bootstrap_switch", "bootstrap_switch_layout.png"),
+    "subarray_switch": ("albite_subarray_switch", "subarray_switch_layout.png"),
+    "driver": ("albite_driver", "driver_layout.png"),
 }
 
 # layers shown, so that the picture reads as devices and wiring rather than implants

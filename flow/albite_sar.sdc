@@ -17,12 +17,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__nor2_1 -pin Y [get_ports decision]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n slow}]
 
 # An input's load is the charge it draws over a 0 to 1.8 V step at tt, divided
-# by 1.8 V. That is 6.4 fF for albite_driver, 15.3 fF for the bootstrap switch,
-# 4.1 fF for the sub-array switch and 4.1 fF for the comparator's enable. Each
-# output to the analog top also runs 0.5 mm across the DAC, taken at the 0.215
-# fF/um of met3, the platform's most capacitive routing layer.
+# by 1.8 V, on the cell's extraction. That is 4.1 fF for albite_driver, 18.1 fF
+# for the bootstrap switch, 8.9 fF for the sub-array switch and 4.1 fF for the
+# comparator's enable. Each output to the analog top also runs 0.5 mm across
+# the DAC, taken at the 0.215 fF/um of met3, the platform's most capacitive
+# routing layer.
 set wire 0.1075
-set driver 0.0064
+set driver 0.0041
 
 # 16 drivers and the wire
 set_load [expr {16 * $driver + $wire}] [get_ports {level_p[16] level_p[15] level_n[16] level_n[15]}]
@@ -37,7 +38,7 @@ set_load [expr {$driver + $wire}] [get_ports {level_p[8] level_p[7] level_p[6] l
     level_p[3] level_p[2] level_p[1] level_p[0] level_n[8] level_n[7] level_n[6] level_n[5]
     level_n[4] level_n[3] level_n[2] level_n[1] level_n[0]}]
 # two bootstrap switches, the sub-array switch and the wire
-set_load [expr {2 * 0.0153 + 0.0041 + $wire}] [get_ports sample]
+set_load [expr {2 * 0.0181 + 0.0089 + $wire}] [get_ports sample]
 # comparator clock gate and the wire
 set_load [expr {0.0041 + $wire}] [get_ports enable]
 # microcontroller input and its wire

@@ -83,7 +83,13 @@ for {set a 0} {$a < $columns / 2 - 1} {incr a} {
 # A unit at the end of a column sees the ring beside it and carries a little less wiring than
 # one inside, so each group of four takes one end, as an octet takes two ends in eight units.
 set groups(31) {{4 2 -1.2} {2 1 -0.8} {0 1 -0.4} {6 4 0}}
-set groups(32) {{3 2 -1.2} {1 1 -0.8} {vrefn 1 -0.4} {5 4 0}}
+set groups(32) {{3 2 -1.2} {1 1 -0.8} {moved 1 -0.4} {5 4 0}}
+
+# The slot beside the LSB unit holds the top unit of weight 4's upper half on its own bottom
+# track, so that the sub-array switches one unit more. Its place at the top of the octet's
+# column is a spare with both plates on vss.
+set moved_level 8
+set moved_net bottom8_1
 set octet_track -0.4
 
 # unit cells and dummy ring
@@ -131,14 +137,16 @@ for {set a 0} {$a < $columns} {incr a} {
         set row $rows
         foreach entry $groups($a) {
             lassign $entry group_level size track
-            set net [expr {$group_level eq "vrefn" ? "vrefn" : "bottom${group_level}_0"}]
+            set net [expr {$group_level eq "moved" ? $moved_net : "bottom${group_level}_0"}]
             group $column $row $size $net $track
             set row [expr {$row - $size}]
         }
         set plate($column) sub
     } else {
         dict incr driver $level($a)
-        group $column $rows $rows bottom$level($a)_[expr {[dict get $driver $level($a)] - 1}] $octet_track
+        set size [expr {$level($a) == $moved_level ? $rows - 1 : $rows}]
+        if {$level($a) == $moved_level} { set spare $column }
+        group $column $size $size bottom$level($a)_[expr {[dict get $driver $level($a)] - 1}] $octet_track
         set plate($column) top
     }
 }
@@ -156,9 +164,12 @@ set strap_high [expr {[cell_y [expr {$rows + 1}]] - 1.185 - $top_clearance}]
 for {set column 1} {$column <= $columns} {incr column} {
     set x [local $column $capm_x]
     set through [gap $column]
-    rect m4 [expr {$x - $strap_width / 2}] $strap_low [expr {$x + $strap_width / 2}] $strap_high
+    # the spare's strap stops at the rung below it, 0.335 um from its plate
+    set last_row [expr {$column == $spare ? $rows : $rows + 1}]
+    set strap_end [expr {$column == $spare ? [cell_y $rows] - 1.185 : $strap_high}]
+    rect m4 [expr {$x - $strap_width / 2}] $strap_low [expr {$x + $strap_width / 2}] $strap_end
     rect m4 [expr {$through - $gap_width / 2}] $strap_low [expr {$through + $gap_width / 2}] $strap_high
-    for {set row 1} {$row <= $rows + 1} {incr row} {
+    for {set row 1} {$row <= $last_row} {incr row} {
         set y [expr {min([cell_y $row] - 1.185, $strap_high)}]
         rect m4 $x [expr {$y - $rung_width}] $through $y
     }
@@ -210,6 +221,12 @@ for {set column 0} {$column <= $columns + 1} {incr column} {
     set x [local $column $contact_x]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+
+# spare plates tied, its sheet bridged to the ring's metal 2 above
+tie $spare $rows
+set y [cell_y $rows]
+rect m2 [local $spare -0.5] [expr {$y + 2.3}] [local $spare 0.2] [expr {$y + $pitch_y + $via_y}]
+
 name vss m3 [expr {[cell_x 0] + $pitch_x / 2}] 0
 
 select top cell

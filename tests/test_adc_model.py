@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -92,3 +93,37 @@ def test_simulate_reads_figures_and_fails_on_error(tmp_path):
         adc_model.simulate("stale", CASES / "measure_past_end.sp", tmp_path, header, netlist)
     with pytest.raises(adc_model.BenchError):
         adc_model.need(figures, "offset_mv", "one_figure")
+
+
+def staircase_record(thresholds_v, half=0.9):
+    """q of the threshold staircase for a comparator whose comparisons flip at the given inputs."""
+    frame = adc_model.FRAME_CYCLES * adc_model.PERIOD_S
+    time = np.arange(0, adc_model.STEPS * frame + adc_model.PERIOD_S, 0.05e-9)
+    step = np.floor(time / frame).astype(int)
+    comparison = np.floor((time - step * frame) / adc_model.PERIOD_S).astype(int) - adc_model.TRACKING_CYCLES
+    inputs = adc_model.FIRST_STEP_V + adc_model.STEP_V * step
+    q = np.zeros_like(time)
+    for number, threshold in enumerate(thresholds_v):
+        q[(comparison == number) & (inputs > threshold)] = 2 * half
+    return time, q
+
+
+def test_comparator_thresholds_known_answer():
+    # every comparison flips between -1.05 and -0.95 mV but the first, which flips near +0.5 mV
+    thresholds = [0.51e-3] + [-1.0e-3] * 9
+    found, weighted = adc_model.comparator_thresholds(*staircase_record(thresholds), 0.9)
+    assert found == pytest.approx([0.55e-3] + [-0.95e-3] * 9)
+    assert weighted == pytest.approx((0.55e-3 - 0.95e-3 * 1022) / 1023)
+
+
+def test_comparator_thresholds_refuse_reversals_and_short_records():
+    time, q = staircase_record([-1.0e-3] * 10)
+    frame = adc_model.FRAME_CYCLES * adc_model.PERIOD_S
+    reversed_q = q.copy()
+    reversed_q[(time > 60 * frame) & (time < 61 * frame)] = 0
+    with pytest.raises(adc_model.BenchError):
+        adc_model.comparator_thresholds(time, reversed_q, 0.9)
+    with pytest.raises(adc_model.BenchError):
+        adc_model.comparator_thresholds(time, np.zeros_like(q), 0.9)
+    with pytest.raises(adc_model.BenchError):
+        adc_model.comparator_thresholds(time[time < 40 * frame], q[time < 40 * frame], 0.9)

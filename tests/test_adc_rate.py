@@ -44,6 +44,8 @@ def test_known_record():
     assert found["vrefp_slow_current_ua"] == pytest.approx([-2.0], abs=0.01)
     assert found["vrefn_slow_current_ua"] == pytest.approx([2.0], abs=0.01)
     assert found["slow_supply_current_ua"] == pytest.approx([17.125], abs=0.01)
+    assert found["vdd_idle_current_ua"] == pytest.approx([-10.0], abs=0.01)
+    assert found["idle_current_ua"] == pytest.approx([14.0], abs=0.01)
 
 
 def test_code_spread_in_either_order():
