@@ -98,13 +98,21 @@ test: all
 
 # Each configuration runs whole and must be signed off. SIGNOFF OPEN passes the
 # check only where every row of signoff/pending that names the configuration is
-# a design target, since the specification's own limits must all be met.
+# a design target, since the specification's own limits must all be met. The
+# configurations run side by side, so that the check ends within CI's half hour,
+# and each log is printed whole once all have ended.
 signoff: all
-	@set -o pipefail; status=0; \
+	@status=0; pids=(); \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/$$name.signoff.log 2>&1 & \
+		pids+=($$!); \
+	done; \
+	for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		log=build/$$name.signoff.log; \
-		signoff run $$config 2>&1 | tee $$log || status=1; \
+		cat $$log; \
 		verdict=$$(tail -n 1 $$log); \
 		case $$verdict in \
 		"SIGNOFF PASS "*) ;; \

@@ -13,7 +13,7 @@ xdriver_p sample drive vdd vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15
 
 xdut top_p top_n sub_p sub_n sample vdd 0 albite_subarray_switch
 
-* one side's plates, 496 units on the top plate and 16 on the sub-array, each unit its own instance
+* one side's plates, 495 units on the top plate and 16 on the sub-array, each unit its own instance
 * with its bottom plate on vss
 .subckt unit_octet top bottom
 xunit0 top bottom sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
@@ -89,14 +89,20 @@ xtop57 top 0 unit_octet
 xtop58 top 0 unit_octet
 xtop59 top 0 unit_octet
 xtop60 top 0 unit_octet
-xtop61 top 0 unit_octet
+xtop61_0 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
+xtop61_1 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
+xtop61_2 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
+xtop61_3 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
+xtop61_4 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
+xtop61_5 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
+xtop61_6 top 0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
 
-* The drawn array's extraction gives the top plate 474.1 fF to its units' bottom plates and 70.8 fF
-* to vss and the substrate, and the sub-array 15.3 fF to its bottom plates and the dummy's vrefn
-* and 1.6 fF to vss and the substrate, with 0.45 fF between the two. The bottom plates' shares go
+* The drawn array's extraction gives the top plate 473.1 fF to its units' bottom plates and 71.1 fF
+* to vss and the substrate, and the sub-array 15.3 fF to its bottom plates and 1.6 fF to vss and
+* the substrate, with 0.45 fF between the two. The bottom plates' shares go
 * to vss here with the rest.
 * The routes that no drawn cell holds add the analog top's estimates of 8 fF and 3 fF.
-cwiring_top top 0 545f
+cwiring_top top 0 544.2f
 cwiring_sub sub 0 16.9f
 cwiring_between top sub 0.45f
 croute_top top 0 8f

@@ -27,7 +27,8 @@ xswitch_p vinp top_p sample vdd 0 albite_bootstrap_switch
 xswitch_n vinn top_n sample vdd 0 albite_bootstrap_switch
 
 * The 496 units that sample on each side, their bottom plates at the sampling levels, half at
-* vrefp and half at vrefn. Every unit is its own instance, as in the array.
+* vrefp and half at vrefn. Every unit is its own instance, as in the array. Since a unit of weight 4
+* moved to the sub-array the array samples on 495, 0.2% less than this load.
 .subckt sampling_octet top bottom
 xunit0 top bottom sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
 xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09
@@ -78,7 +79,7 @@ xlow_n top_n vrefn sampling_half
 
 * top-plate parasitics, each side
 * 70.8 fF to fixed nodes and 0.96 fF from each unit's top plate to its own bottom plate, from the
-* extraction of the drawn array (doc/datasheet.rst)
+* extraction of the drawn array before that move, which now gives 71.1 fF and 0.955 fF
 * 8 fF of route that no drawn cell holds, the estimate in spice/albite_adc.spice
 * 50 fF for the comparator's 12/0.5 um input pair, its whole gate area at 8.4 fF/um2. The pair
 * sits in reset while tracking and shows less, so this bounds it from above.

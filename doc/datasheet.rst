@@ -3,7 +3,7 @@ albite datasheet
 
 albite is a 10-bit, 2 MS/s fully differential SAR ADC for SKY130. It converts a plus or minus 1.2 V differential input about a 0.9 V common mode against references of 0.3 V and 1.5 V, from a 32 MHz clock with 16 cycles a conversion. A second speed of 250 kS/s, selected by the ``slow`` pin, follows each conversion with seven idle frames, so the converter draws a fraction of its current. The analog top (``albite_adc``) holds the two bootstrapped sampling switches, the two capacitive DACs with their drivers, the sub-array switch and the comparator. The SAR logic (``albite_sar``) is synthesisable SystemVerilog and is described in the logic reference.
 
-The comparator and the capacitor array are drawn, and every bench simulates their extracted layouts (capacitance only). The sampling switches, the drivers and the sub-array switch are simulated from their schematics with junction areas, and the analog top adds estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run with both drawn blocks extracted and the others on their schematics. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
+Every leaf cell is drawn: the comparator, the capacitor array, the sampling switch, the bottom-plate driver and the sub-array switch. Every bench simulates their extracted layouts (capacitance only), and the analog top adds estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run with all five leaves extracted. The SNDR, ENOB, INL and DNL come from the Python model in ``model/``, whose parameters the adc_model bench simulates at each corner. All simulations use ngspice with the kit's models. Each figure names the bench that printed it, in the run of ``signoff run signoff/albite.toml`` that the project's check makes at the specification's three corners, on this revision. The mismatch figures come from 30 fixed-seed samples at tt.
 
 Features
 --------
@@ -11,14 +11,15 @@ Features
 - 10 bits at 2 MS/s from a 32 MHz clock, 16 cycles a conversion, six of them tracking.
 - Plus or minus 1.2 V differential full scale about a 0.9 V common mode, with references of 0.3 V and 1.5 V.
 - Bootstrapped nMOS sampling switches and top-plate sampling on binary split-half DACs of 512 MIM units a side, which keep the comparator's common mode constant through the conversion.
-- A sub-array of 16 units per side that samples no input and recovers the full scale that the top-plate parasitics would take.
+- A sub-array of 16 switching units per side that samples no input and recovers the full scale that the top-plate parasitics would take.
 - A capacitor array drawn in Magic, 271 um by 37 um a side, with every unit's wiring equal and the largest weights interleaved across its width.
 - Bootstrapped sampling switches sized for an SFDR of 70 dBc or more near Nyquist, drawn and extracted.
 - A double-tail dynamic comparator whose cross-coupled pMOS control transistors pull the losing node back to vdd, with an SR latch and a clock gate, drawn and extracted.
+- Bottom-plate drivers one array column wide and a sub-array switch with its non-overlapping generator, drawn and extracted, which leave the analog blocks 0.25 uA or less through the idle frames at every corner.
 - Synchronous logic of 56 falling-edge registers, 51 of them behind 11 integrated clock gates, placed and routed with the kit's standard cells.
 - A second speed of 250 kS/s from the same clock, whose codes equal those at 2 MS/s.
-- SNDR of 60.2 dB to 60.8 dB (ENOB 9.71 to 9.80) over the corners, from the model, and of 60.4 dB to 61.7 dB near Nyquist from a transistor sine with the comparator's noise added.
-- 37.8 uA for the analog blocks and 44.0 uA for the logic at 2 MS/s and tt, 4.2 uA and 15.6 uA at 250 kS/s.
+- SNDR of 60.3 dB to 60.7 dB (ENOB 9.72 to 9.79) over the corners, from the model, and of 60.4 dB to 61.7 dB near Nyquist from a transistor sine with the comparator's noise added.
+- 40.0 uA for the analog blocks and 43.3 uA for the logic at 2 MS/s and tt, 4.4 uA and 15.5 uA at 250 kS/s.
 - Supply 1.62 V to 1.98 V, temperature -40 C to 85 C.
 
 Pins
@@ -114,10 +115,13 @@ Design
 ------
 
 Capacitive DAC
-   Each side has 512 units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 (496 units) sit on the main top plate. Weights 3, 2 and 1, the LSB unit and a dummy on vrefn (16 units) sit on a sub-array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half. The array is drawn and described below.
+   Each side has 511 switching units of ``sky130_fd_pr__cap_mim_m3_1`` at 2.09 um by 2.09 um, each its own instance, so that each draws its own mismatch. Weights 8 to 4 sit on the main top plate, except the top unit of weight 4's upper half (495 units). Weights 3, 2 and 1, the LSB unit and that moved unit (16 units) sit on a sub-array. The moved unit has a bottom-plate port of its own, which its octet's driver joins outside the array. Sixty-nine drivers a side drive the bottom plates, one driver for each eight units and one for each smaller half. The array is drawn and described below.
+
+Bottom-plate driver
+   A vdd inverter followed by an inverter between vrefp and vrefn, so out is vrefp when in is 1. The input inverter is a 1.26/0.35 um ``pfet_01v8`` and a 0.42/0.18 um ``nfet_01v8``, sized to the output stage's two gates and long enough that the 138 drivers leak 2.0 nA together at ff_hot. The output stage is a 4.2/0.15 um pMOS in two fingers from vrefp and a 1.26/0.15 um nMOS from vrefn, which settle one octet within 1 mV in 3 ns at every corner. Its off device always has its gate beyond its source, by vdd less vrefp for the pMOS and by vrefn for the nMOS.
 
 Sub-array switch
-   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.2 ns to 2.1 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The input is therefore sampled on 496 units plus the top-plate parasitics while all 512 units switch, and the full scale is 1.2 V times 512 over 496 plus the parasitics in units.
+   While ``sample`` is high the two sub-array top plates are shorted together through a low-threshold transmission gate, so they hold no differential charge from the conversion before. After ``sample`` falls, a non-overlapping generator opens that short and, about 1.8 ns to 3.2 ns after the sampling switches are off, joins each sub-array to its main top plate through a low-threshold transmission gate. The generator's delays are chains of four 1 um long inverters, and the three pMOS that sit off while ``sample`` is high are 0.25 um long, so the cell leaks well under 1 nA through the idle frames. The input is therefore sampled on 495 units plus the top-plate parasitics while all 511 units switch, and the full scale is 1.2 V times 511 over 495 plus the parasitics in units.
 
 Sampling switch
    A bootstrapped 28/0.5 um ``nfet_g5v0d10v5`` on the substrate with a 1.35 pF MIM bootstrap capacitor. Its on-resistance follows the input through the body effect, and the boost is divided between the capacitor and the gate that it drives, so the width and the capacitor are set together by the switch's own bench, a full-scale sine near Nyquist. The capacitor is about 25 times the switch's gate, and the boosted gate stays 0.91 vdd above the input or more at every corner. Every device that can see more than 1.98 V between two terminals is a 5 V device, including the inverter that drives the switch's internal phase, whose output overshoots vdd by a few millivolts. The capacitor's bottom plate is grounded through a device driven by a small inverter from the boosted gate, so the plate stays grounded until the gate has risen and no junction beside it is forward-biased by more than 0.3 V in any phase of a conversion.
@@ -139,58 +143,63 @@ losing node recovery before the clock falls               0.89 V         0.84 V 
 comparator input-referred noise, estimated from .noise    305 uV         245 uV         358 uV         extracted  comparator_noise
 comparator offset sigma, 30 samples                       2.29 mV                                      extracted  comparator_offset
 comparator energy per decision                            0.77 pJ        0.47 pJ        1.27 pJ        extracted  comparator_energy
-DAC mid-scale DNL, 3 sigma of 30 samples                  -0.13, +0.14                                 extracted  dac_dnl
+driver settling of one octet to 1 mV, worse edge          1.34 ns        2.02 ns        0.98 ns        extracted  driver_settle
+sub-array switch break-before-make, smaller edge          2.63 ns        3.93 ns        2.07 ns        extracted  subarray_switch
+DAC mid-scale DNL, 3 sigma of 30 samples                  -0.21, +0.21                                 extracted  dac_dnl
                                                           LSB
 one array's mid-scale DNL alone, 3 sigma of 30 samples    -0.22, +0.31   -0.21, +0.30   -0.22, +0.32   extracted  dac_array
                                                           LSB            LSB            LSB
-one array's top plate with top and sub joined             5.70 pF        6.78 pF        4.75 pF        extracted  dac_array
-one array's largest half settled to 1/4 of its LSB        3.7 to 3.8 ns  3.8 to 7.5 ns  2.7 ns         extracted  dac_array
-input range, half the span between the end transitions    1.213 V        1.216 V        1.208 V        extracted  dac_dnl
-DAC reach against the nominal, at the top plates          0.974          0.978          0.969          extracted  dac_dnl
-largest DAC half settled to 1/4 LSB                       2.7 ns         3.4 ns         2.1 ns         extracted  dac_dnl
-sub-array join after the sampling switch is off           1.45 ns        2.14 ns        1.21 ns        extracted  dac_dnl
-five DC codes against their endpoint line                 0.50 LSB       0.75 LSB       0.50 LSB       extracted  adc_dc
-mean current from vdd, vrefp and vrefn                    37.8 uA        39.9 uA        47.6 uA        extracted  adc_dc
-model codes against the transistor codes, five inputs     1 LSB          1 LSB          1 LSB          model      adc_model
-model's unrounded code outside the transistor code        0.33 LSB       0.23 LSB       0.27 LSB       model      adc_model
-SNDR at -0.5 dBFS                                         60.5 dB        60.8 dB        60.2 dB        model      adc_model
-ENOB                                                      9.76           9.80           9.71           model      adc_model
+one array's top plate with top and sub joined             5.69 pF        6.77 pF        4.74 pF        extracted  dac_array
+one array's largest half settled to 1/4 of its LSB        1.1 to 1.4 ns  1.8 to 1.9 ns  0.8 ns         extracted  dac_array
+input range, half the span between the end transitions    1.215 V        1.219 V        1.210 V        extracted  dac_dnl
+DAC reach against the nominal, at the top plates          0.976          0.980          0.971          extracted  dac_dnl
+largest DAC half settled to 1/4 LSB                       1.9 ns         3.6 ns         0.9 ns         extracted  dac_dnl
+sub-array join after the sampling switch is off           2.17 ns        3.19 ns        1.77 ns        extracted  dac_dnl
+five DC codes against their endpoint line                 0.00 LSB       0.00 LSB       0.00 LSB       extracted  adc_dc
+mean current from vdd, vrefp and vrefn                    40.0 uA        42.1 uA        39.5 uA        extracted  adc_dc
+model codes against the transistor codes, five inputs     0 LSB          0 LSB          0 LSB          model      adc_model
+model's unrounded code outside the transistor code        0.00 LSB       0.00 LSB       0.00 LSB       model      adc_model
+SNDR at -0.5 dBFS                                         60.6 dB        60.7 dB        60.3 dB        model      adc_model
+ENOB                                                      9.77           9.79           9.72           model      adc_model
 largest INL, one mismatch draw                            0.09 LSB       0.07 LSB       0.05 LSB       model      adc_model
 largest DNL, one mismatch draw                            0.09 LSB       0.07 LSB       0.04 LSB       model      adc_model
-codes at 2 MS/s, 250 kS/s and 2 MS/s, input 1.2016 V      1019 each      1018 each      1022 each      extracted  adc_rate
+codes at 2 MS/s, 250 kS/s and 2 MS/s, input 1.2007 V      1018 each      1016 each      1020 each      extracted  adc_rate
 switch gate droop over the 118-cycle tracking phase       1.43 mV        1.00 mV        2.44 mV        extracted  adc_rate
-mean current from vdd, vrefp and vrefn at 250 kS/s        4.19 uA        4.32 uA        14.1 uA        extracted  adc_rate
-logic current at 2 MS/s                                   44.0 uA                                      flow       logic_flow
-logic current at 250 kS/s                                 15.6 uA                                      flow       logic_flow
+mean current from vdd, vrefp and vrefn at 250 kS/s        4.44 uA        4.60 uA        4.63 uA        extracted  adc_rate
+idle current of the analog blocks, idle frames 2 to 6     0.004 uA       0.002 uA       0.244 uA       extracted  adc_rate
+logic current at 2 MS/s                                   43.3 uA                                      flow       logic_flow
+logic current at 250 kS/s                                 15.5 uA                                      flow       logic_flow
 ========================================================= ============== ============== ============== ========== =================
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis. The transient that sets the operating point ties fn to fp through 1 ohm, so that they fall together as in a balanced comparator, and reads the level where the common fall ends. The first stage is then held at the midpoint of its fall, and the output density is referred to the input through the gain from v(inp) - v(inn) and integrated over 1/(2 t_int), with t_int taken from that transient. The specification sets the energy per decision at the typical corner only, so the figures at ss_cold and ff_hot come from ``signoff sim signoff/albite.toml comparator_energy --corner CORNER`` on the same revision. At ff_hot the energy is higher, because both low-threshold control pMOS conduct while fn and fp are still balanced.
 
-The mid-scale DNL row draws 30 mismatch samples at tt with fixed seeds. With the switch's extraction in the netlist the same seeds draw other values than with its schematic, and the 30 samples give -0.13 and +0.14 LSB at three sigma, against -0.22 and +0.26 LSB with the switch's schematic. ``signoff sim signoff/albite.toml dac_dnl --corner tt --samples 90`` gives -0.16 and +0.19 LSB with the extracted switch, and the same run with the switch's schematic -0.19 and +0.23 LSB. The 60 samples beyond the first 30 give a sigma of 0.065 LSB in both, so the sign-off's 30 samples read low by chance, and the design target of 0.25 LSB holds on 90 samples by a smaller margin.
+The mid-scale DNL row draws 30 mismatch samples at tt with fixed seeds, and a netlist with other devices draws other values from the same seeds. With every leaf extracted the 30 samples give -0.21 and +0.21 LSB at three sigma, against -0.13 and +0.14 LSB on revision 16b6f18, where the drivers and the sub-array switch were schematics. On that revision ``signoff sim signoff/albite.toml dac_dnl --corner tt --samples 90`` gave -0.16 and +0.19 LSB, a sigma of 0.058 LSB, so 30 samples scatter by about a quarter either way about the sigma that the kit's MIM mismatch gives.
+
+driver_settle and subarray_switch run in the drivers' and the sub-array switch's own configurations, as their layout sections below describe. The dac_array rows at ss_cold and ff_hot come from ``signoff sim signoff/albite_cdac_array.toml dac_array --corner CORNER``, and adc_rate's idle current is the mean current magnitudes of vdd, vrefp and vrefn added over the second to the sixth idle frame.
 
 The decision time meets its 3 ns limit at every corner, but misses the design target of 1.5 ns, half the limit, at ss_cold and ff_hot. The drawn wiring adds about 14 fF to each of fn and fp, and a wider tail that would recover the time would raise the noise at ff_hot past its target. The miss is listed in ``signoff/pending``.
 
 Linearity and noise
 -------------------
 
-The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_model.py``, because a transistor record of thousands of conversions does not fit in the check. The model samples the differential input with the simulated sampling gain and offset and adds the sampled kT/C noise. At each of the ten comparisons it compares the top-plate difference, less the comparator's offset and plus a Gaussian draw of its noise, against zero, and then steps the difference down by the simulated step of the next weight after a 1 or up by its step after a 0. The adc_model bench simulates these parameters at each corner and then runs the model. The sampling gain and every weight's step in both directions come from a DAC deck that samples plus and minus 1 V, switching sample in 0.2 ns as the logic does, and takes each weight's decision in turn, the comparator's offset from a staircase of 0.1 mV steps on the extracted comparator, and its noise by the method of comparator_noise. The unit mismatch is the kit's MIM coefficient over the root of the unit's area, 0.225% at 2.09 um by 2.09 um, drawn for every unit with a fixed seed. The comparator's offset moves every transition alike, so the model takes its nominal value and the offset sigma does not enter the SNDR.
+The SNDR, ENOB, INL and DNL come from the converter model in ``model/albite_model.py``, because a transistor record of thousands of conversions does not fit in the check. The model samples the differential input with the simulated sampling gain and offset and adds the sampled kT/C noise. At each of the ten comparisons it compares the top-plate difference, less the comparator's offset and plus a Gaussian draw of its noise, against zero, and then steps the difference down by the simulated step of the next weight after a 1 or up by its step after a 0. The adc_model bench simulates these parameters at each corner and then runs the model. The sampling gain and every weight's step in both directions come from a DAC deck that samples plus and minus 1 V, switching sample in 0.2 ns as the logic does, and takes each weight's decision in turn, the comparator's threshold from a staircase of 0.1 mV steps on the extracted comparator, and its noise by the method of comparator_noise. In the staircase the comparator's inputs are tracked for two cycles onto 5.4 pF each and then held through the ten comparisons of a frame, as the top plates are in the converter, and each comparison's threshold counts by the number of code transitions that it decides. The unit mismatch is the kit's MIM coefficient over the root of the unit's area, 0.225% at 2.09 um by 2.09 um, drawn for every unit with a fixed seed. The comparator's offset moves every transition alike, so the model takes its nominal value and the offset sigma does not enter the SNDR.
 
 ============================================= ============== ============== ==============
 parameter, simulated by adc_model             tt             ss_cold        ff_hot
 ============================================= ============== ============== ==============
-sampling gain, top-plate difference per volt  0.9640         0.9652         0.9627
-sampling offset, top-plate difference         0.03 mV        0.04 mV        0.05 mV
-step of weight 8 after a decision of 1        584.49 mV      587.05 mV      581.25 mV
-comparator offset, extracted                  -0.05 mV       -0.05 mV       -0.05 mV
+sampling gain, top-plate difference per volt  0.9643         0.9654         0.9630
+sampling offset, top-plate difference         0.03 mV        0.02 mV        0.04 mV
+step of weight 8 after a decision of 1        585.59 mV      588.15 mV      582.33 mV
+comparator threshold, on floating plates      -0.05 mV       -0.05 mV       -0.05 mV
 comparator noise, estimated from .noise       305 uV         245 uV         358 uV
 sampled kT/C noise on the difference          41 uV          33 uV          49 uV
 ============================================= ============== ============== ==============
 
-The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. The model agrees with the transistors at every corner within the 1 LSB of the specification. Where a code differs, the input lies close to a transition, and the model's unrounded code then lies 0.33 LSB, 0.23 LSB and 0.27 LSB at most outside the transistor code's interval at tt, ss_cold and ff_hot, inside the design target of 0.5 LSB. The converter transient of each corner takes about 165 s to 176 s of CPU time.
+The same bench runs the adc_dc deck on transistors and converts the five sampled inputs with the model, without noise. With every leaf extracted the model gives the transistor code at all five inputs and three corners, so its unrounded code lies inside each transistor code's interval. On revision 16b6f18, with the drivers and the sub-array switch on their first schematics, it lay up to 0.33 LSB, 0.23 LSB and 0.27 LSB outside at tt, ss_cold and ff_hot, with the same threshold of -0.05 mV. The staircase on floating plates gives the same threshold as a staircase driven through 50 ohm, so the comparator's kickback leaves no threshold of its own on a constant residue. The converter transient of each corner takes about 169 s to 192 s of CPU time.
 
 The SNDR is taken from a coherent record of 4096 conversions of a sine at -0.5 dBFS with 1193 cycles, with noise and one fixed-seed draw of the unit mismatch, and without a window. The INL and DNL are those of the same draw, against the line through the first and last transitions. The plots show the record's spectrum and the draw's linearity at tt, and are drawn by ``doc/plots.py`` from the adc_model run.
 
-The check of ``signoff/albite.toml`` plants a wiring slip in the DAC to show that the mid-scale DNL row and the model see it: the driver of weight 8's last upper octet takes the level bit of weight 7's upper half (``tests/faults/msb_octet_on_weight7_level.patch``). On a copy with the slip, the sign-off's dac_dnl reads a mid-scale DNL of -32.1 LSB at three sigma at tt, and adc_model at tt gives an SNDR of 31.5 dB against 60.5 dB, an ENOB of 4.93 against 9.76, and a largest INL and DNL of 16.0 LSB and 15.9 LSB against 0.09 LSB and 0.09 LSB, while the model follows the transistor codes exactly. The model figures come from ``signoff sim signoff/albite.toml adc_model --corner tt`` on a copy of this revision with the patch applied.
+The check of ``signoff/albite.toml`` plants a wiring slip in the DAC to show that the mid-scale DNL row and the model see it: the driver of weight 8's last upper octet takes the level bit of weight 7's upper half (``tests/faults/msb_octet_on_weight7_level.patch``). On a copy with the slip, the sign-off's dac_dnl reads a mid-scale DNL of -32.2 LSB at three sigma at tt, and adc_model at tt gives an SNDR of 31.4 dB against 60.6 dB, an ENOB of 4.93 against 9.77, and a largest INL and DNL of 16.0 LSB and 16.0 LSB against 0.09 LSB and 0.09 LSB, while the model follows the transistor codes exactly. The model figures come from ``signoff sim signoff/albite.toml adc_model --corner tt`` on a copy of revision 2f6ee63, whose circuits this revision keeps, with the patch applied.
 
 .. image:: model_spectrum_tt.png
 
@@ -225,9 +234,9 @@ The converter's SNDR lies within 0.12 dB, 0.44 dB and 0.12 dB of the ideal quant
 Transfer and gain
 -----------------
 
-At tt, adc_dc converts -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V to codes 5, 258, 512, 766 and 1019. The steps between these codes differ by one code at most, and the 0.50 LSB against the endpoint line is the truncation of the five codes. The input range of 1.213 V gives a gain error of -1.1% against plus or minus 1.2 V at tt, and -1.4% and -0.7% at ss_cold and ff_hot. The gain error follows the top-plate parasitics and the MIM corner, and inputs up to plus or minus 1.2 V convert without reaching an end code at every corner.
+At tt, adc_dc converts -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V to codes 6, 259, 512, 765 and 1018, which lie on their endpoint line. The input range of 1.215 V gives a gain error of -1.2% against plus or minus 1.2 V at tt, and -1.5% and -0.8% at ss_cold and ff_hot. The gain error follows the top-plate parasitics and the MIM corner, and inputs up to plus or minus 1.2 V convert without reaching an end code at every corner.
 
-Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5 V and then 0.7 mV at tt, and reads 0, 1023 and 512, the last being the ideal code, so a conversion after an over-range input is not disturbed. The top plates stay between 47 mV and 1.651 V and the boosted gates reach 3.36 V in that run. The bootstrap overstress test steps its input between the pin levels of plus and minus 1.5 V at ff_hot on the extracted switch and holds every device within its rating.
+Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5 V and then 0.7 mV at tt, and reads 0, 1023 and 512, the last being the ideal code, so a conversion after an over-range input is not disturbed. The top plates stay between 139 mV and 1.651 V and the boosted gates reach 3.36 V in that run. The bootstrap overstress test steps its input between the pin levels of plus and minus 1.5 V at ff_hot on the extracted switch and holds every device within its rating.
 
 .. image:: transfer.png
 
@@ -235,7 +244,7 @@ Inputs beyond full scale give the end codes. adc_overrange converts -1.5 V, +1.5
 
 .. image:: comparator_tt.png
 
-The plots are made by ``doc/plots.py`` from the adc_dc runs at the three corners and the comparator_delay run at tt, both with the comparator, the array and the sampling switch extracted, in the sign-off run of this revision.
+The plots are made by ``doc/plots.py`` from the adc_dc runs at the three corners and the comparator_delay run at tt, both with every leaf extracted, in the sign-off run of this revision.
 
 Comparator layout
 -----------------
@@ -258,7 +267,7 @@ wiring capacitance on fn and on fp             14.3 fF each
 Capacitor array layout
 ----------------------
 
-``layout/albite_cdac_array.tcl`` draws one side's array in Magic with the kit's MIM generator and its own wiring, and ``make layout`` writes it to ``build/layout/albite_cdac_array.gds``. The units sit on a pitch of 4.13 um by 3.57 um in 64 columns of 8 rows, inside a ring of 148 dummy units whose plates are tied to vss. The pitch is set by the spacing of different bottom plates and of a MIM to another plate's metal 3. Each octet fills one column, so its eight units cancel a vertical gradient by themselves. The columns of weights 8 to 4 are interleaved across the width, and the right half mirrors the left, so a horizontal gradient cancels in every weight to first order. The two centre columns hold the sub-array (weights 3, 2 and 1, the LSB unit and the dummy), with the halves of each smaller weight side by side.
+``layout/albite_cdac_array.tcl`` draws one side's array in Magic with the kit's MIM generator and its own wiring, and ``make layout`` writes it to ``build/layout/albite_cdac_array.gds``. The units sit on a pitch of 4.13 um by 3.57 um in 64 columns of 8 rows, inside a ring of 148 dummy units whose plates are tied to vss. The pitch is set by the spacing of different bottom plates and of a MIM to another plate's metal 3. Each octet fills one column, so its eight units cancel a vertical gradient by themselves. The columns of weights 8 to 4 are interleaved across the width, and the right half mirrors the left, so a horizontal gradient cancels in every weight to first order. The two centre columns hold the sub-array, weights 3, 2 and 1 with the halves of each side by side, the LSB unit and the top unit of weight 4's upper half on a bottom track of its own. That unit's place at the top of its octet's column is a spare whose plates are tied to the ring's vss, and the column's top strap stops at the rung below it.
 
 Each unit's bottom plate joins its group's metal 1 track under a metal 2 sheet of its own, and every bottom-plate port leaves by the bottom edge. The top plate is a metal 4 mesh over the 62 octet columns, a strap over each column, a wire in every gap beside the top plates and a rung in every row gap, and it joins a bus 3 um above the ring. The sub-array's straps meet on the centre line and leave by the bottom edge between the bottom-plate tracks. No top-plate wire crosses another net's bottom-plate wire, and every unit cell is drawn alike, so every unit carries the same wiring to its own bottom plate and the ratios hold. The P and N arrays are meant to be placed as mirror images about the comparator's axis.
 
@@ -267,9 +276,9 @@ figure                                                       value
 ============================================================ =================
 size                                                         271.4 um x 37.3 um
 area                                                         10131 um2
-extracted wiring capacitance, all nets                       1323 fF
-wiring from each unit's top plate to its own bottom plate    0.956 fF, all within 0.005 fF
-top to vss and the substrate                                 70.8 fF
+extracted wiring capacitance, all nets                       1322 fF
+wiring from each unit's top plate to its own bottom plate    0.955 fF, all within 0.005 fF
+top to vss and the substrate                                 71.1 fF
 sub to vss and the substrate                                 1.6 fF
 top to sub                                                   0.45 fF
 largest coupling from top or sub to another net's bottom     0.019 fF
@@ -279,7 +288,7 @@ The area and wiring come from ``signoff run signoff/albite_cdac_array.toml`` and
 
 .. image:: cdac_array_layout.png
 
-``signoff run signoff/albite_cdac_array.toml`` signs the array off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match of its 660 capacitors and 73 ports, and the row dac_array_msb_dnl on the extraction. Its bench, dac_array, drives one array through one side's 69 drivers, with top and sub joined as after sampling. The top plate is reset to the common mode through a transmission gate, and a replica of the gate takes the same common-mode step so that the charge read gives the array's own capacitance. The bench steps the bottom plates through the states of codes 0, 511, 512 and 1023 and takes the mid-scale DNL as dac_dnl does. One side spans 511 units, so its LSB is half a unit and its spread is about 1.4 times the converter's. The sign-off holds it to 0.5 LSB at three sigma of 30 samples at tt, where it gives -0.22 and +0.31 LSB, and ``signoff sim signoff/albite_cdac_array.toml dac_array --corner CORNER`` gives -0.21 and +0.30 LSB at ss_cold and -0.22 and +0.32 LSB at ff_hot. With no mismatch the extracted array gives 0.007 LSB. The same run plants a slip in the layout script, the LSB unit's group given the level of weight 1's upper half, which LVS catches. The picture is drawn by ``doc/layout_png.py``. The extracted top plate holds 5.70 pF at tt against 5.14 pF for the schematic's 512 units, the difference being the wiring from each unit's top plate to its own bottom plate and the 70.8 fF to fixed nodes.
+``signoff run signoff/albite_cdac_array.toml`` signs the array off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match of its 660 capacitors and 73 ports, and the row dac_array_msb_dnl on the extraction. Its bench, dac_array, drives one array through one side's 69 drivers, with top and sub joined as after sampling. The top plate is reset to the common mode through a transmission gate, and a replica of the gate takes the same common-mode step so that the charge read gives the array's own capacitance. The bench steps the bottom plates through the states of codes 0, 511, 512 and 1023 and takes the mid-scale DNL as dac_dnl does. One side spans 511 units, so its LSB is half a unit and its spread is about 1.4 times the converter's. The sign-off holds it to 0.5 LSB at three sigma of 30 samples at tt, where it gives -0.22 and +0.31 LSB, and ``signoff sim signoff/albite_cdac_array.toml dac_array --corner CORNER`` gives -0.21 and +0.30 LSB at ss_cold and -0.22 and +0.32 LSB at ff_hot. With no mismatch the extracted array gives 0.007 LSB. The same run plants a slip in the layout script, the LSB unit's group given the level of weight 1's upper half, which LVS catches. The picture is drawn by ``doc/layout_png.py``. The extracted top plate holds 5.69 pF at tt against 5.13 pF for the schematic's 511 units, the difference being the wiring from each unit's top plate to its own bottom plate and the 71.1 fF to fixed nodes.
 
 Sampling switch layout
 ----------------------
@@ -296,7 +305,7 @@ wiring capacitance on the boosted gate         10.4 fF
 wiring capacitance on vout, the top plate      4.9 fF
 ============================================== =================
 
-``signoff run signoff/albite_bootstrap_switch.toml`` signs the switch off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match, and the row switch_sfdr on the extraction at every corner. Its bench, switch_sine, drives two switches, one a side, with a sine of 1.146 V peak differential (-0.4 dBFS) at 984.375 kHz, bin 63 of 128 at 2 MS/s, through 50 ohm a side. Each switch loads its 496 sampling units as kit MIM capacitors with their bottom plates at the references, the drawn array's 70.8 fF to fixed nodes and 0.96 fF a unit to its own bottom plate, the 8 fF route estimate, and 50 fF for the comparator's whole input gate. sample follows the product's frame, and the held difference is read half a cycle after sample falls in 128 frames after three start-up frames. The first switch, 14/0.5 um with 0.58 pF, gave 66.5 dBc at ss_cold on its schematic, and its third harmonic was the largest spur. The crossings then found 68.9 dBc at fs_cold, fast nMOS and slow pMOS at 1.62 V and -40 C, with a 0.97 pF capacitor, so the capacitor grew to 1.35 pF and the configuration holds the row at fs_cold as a fourth corner.
+``signoff run signoff/albite_bootstrap_switch.toml`` signs the switch off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match, and the row switch_sfdr on the extraction at every corner. Its bench, switch_sine, drives two switches, one a side, with a sine of 1.146 V peak differential (-0.4 dBFS) at 984.375 kHz, bin 63 of 128 at 2 MS/s, through 50 ohm a side. Each switch loads 496 sampling units as kit MIM capacitors with their bottom plates at the references, the drawn array's 70.8 fF to fixed nodes and 0.96 fF a unit to its own bottom plate, the 8 fF route estimate, and 50 fF for the comparator's whole input gate. These are the array's figures before a unit of weight 4 moved to the sub-array, which now samples on 495 units with 71.1 fF, 0.2% less load. sample follows the product's frame, and the held difference is read half a cycle after sample falls in 128 frames after three start-up frames. The first switch, 14/0.5 um with 0.58 pF, gave 66.5 dBc at ss_cold on its schematic, and its third harmonic was the largest spur. The crossings then found 68.9 dBc at fs_cold, fast nMOS and slow pMOS at 1.62 V and -40 C, with a 0.97 pF capacitor, so the capacitor grew to 1.35 pF and the configuration holds the row at fs_cold as a fourth corner.
 
 ================================================== ============== ============== ============== ============== =================
 figure                                             tt             ss_cold        ff_hot         fs_cold        bench
@@ -311,20 +320,80 @@ Every figure comes from the extraction in that sign-off run, whose bench prints 
 
 .. image:: bootstrap_switch_layout.png
 
+Bottom-plate driver layout
+--------------------------
+
+``layout/albite_driver.tcl`` draws one driver in Magic with the kit's device generators and its own wiring, and ``make layout`` writes it to ``build/layout/albite_driver.gds``. The cell is one column of the array wide, so a row of drivers lines the array's bottom edge with each output under its own bottom-plate track. The output stage takes the left half and the input inverter the right, with both pMOS in one n-well across the top. out leaves the top edge on metal 1, toward the array, and in leaves the bottom edge on metal 2. vrefp, vdd and vrefn cross the cell as metal 2 rails and vss as a metal 1 rail along the bottom, so that neighbouring drivers join their supplies by abutment.
+
+============================================== =================
+figure                                         value
+============================================== =================
+size                                           4.13 um x 5.30 um
+area                                           21.9 um2
+extracted wiring capacitance, all nets         7.4 fF
+============================================== =================
+
+``signoff run signoff/albite_driver.toml`` signs the driver off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match of its four devices and six ports, and the row driver_settle on the extraction at every corner. Its bench, driver_settle, drives one driver from an inverter sized like the output stage of ``sky130_fd_sc_hd__dfrtp_2``, the smallest register whose load limit in the flow's slow Liberty covers a level port, through the 107.5 fF of wire that the port runs across the DAC. It loads the driver with one octet, eight kit MIM units with their top plates at vcm and the bottom-plate strip of bottom16_2 from the array's extraction, 7.65 fF to the top plate and 13.93 fF to fixed nodes. Settling runs from the input's vdd/2 crossing until out stays within 1 mV of the reference that it switches to.
+
+=================================================== ============== ============== ============== =================
+figure                                              tt             ss_cold        ff_hot         bench
+=================================================== ============== ============== ============== =================
+settling of one octet to 1 mV, at most 3 ns          1.34 ns        2.02 ns        0.98 ns        driver_settle
+settling of the falling edge                        1.22 ns        1.96 ns        0.86 ns        driver_settle
+charge from vrefp on a rising edge                  133.8 fC       153.4 fC       116.9 fC       driver_settle
+charge that the octet takes on that edge            122.2 fC       142.6 fC       104.5 fC       driver_settle
+input load, charge over the input step per volt     4.07 fF        3.73 fF        4.35 fF        driver_settle
+=================================================== ============== ============== ============== =================
+
+Every figure comes from the extraction in that sign-off run. The charge from vrefp beyond the octet's is the output's own junctions and wiring and the shoot-through of the output stage, about 9% of the octet's. The logic's constraints take the input load at tt, 4.1 fF. The same run plants the output pMOS drawn and netlisted with the input pMOS's 0.35 um channel, which LVS passes and driver_settle fails at 3.33 ns at tt and 4.49 ns at ss_cold. The picture is drawn by ``doc/layout_png.py``.
+
+.. image:: driver_layout.png
+
+Sub-array switch layout
+-----------------------
+
+``layout/albite_subarray_switch.tcl`` draws the sub-array switch in Magic with the kit's device generators and its own wiring, and ``make layout`` writes it to ``build/layout/albite_subarray_switch.gds``. The two joins, P side and N side, are drawn alike and mirrored about the short between the sub-arrays, which sits between them, and the non-overlapping generator runs in one row beside them. A vss strip on each side of the switch row screens the plates from the generator, and the four gate tracks run on past the N side, so that both sides sit under the same metal. Every port and the gate nets short, short_b, join and join_b are labelled on metal in the top cell.
+
+============================================== =================
+figure                                         value
+============================================== =================
+size                                           30.30 um x 10.20 um
+area                                           309 um2
+extracted wiring capacitance, all nets         59.1 fF
+top_p and top_n, each                          2.11 fF
+sub_p and sub_n, each                          2.72 fF
+============================================== =================
+
+The capacitances of single nets come from the extraction that ``signoff extract signoff/albite_subarray_switch.toml`` writes, and 0.95 fF of each lies between a top plate and its own sub-array across the open join. ``signoff run signoff/albite_subarray_switch.toml`` signs the switch off (SIGNOFF PASS): no error in KLayout's DRC deck or Magic's full rules, an LVS match of its 36 devices and seven ports, and the row subarray_nonoverlap on the extraction at every corner. Its bench, subarray_switch, drives sample from an inverter sized like ``sky130_fd_sc_hd__inv_2`` and loads each side's plates with 496 and 16 kit MIM units and the drawn array's parasitics, with a differential charge on the plates. A device turns on or off where its gate crosses vcm plus the nMOS threshold or vcm less the pMOS threshold, both read from replica devices at an operating point at the bench's corner. At ss_cold the low-threshold nMOS never reaches its turn-on level near vcm, so the pMOS alone sets the gaps there.
+
+=================================================== ============== ============== ============== =================
+figure                                              tt             ss_cold        ff_hot         bench
+=================================================== ============== ============== ============== =================
+break-before-make, smaller edge, at least 0.5 ns     2.63 ns        3.93 ns        2.07 ns        subarray_switch
+short off to join on, after sample falls            2.63 ns        3.93 ns        2.07 ns        subarray_switch
+join off to short on, after sample rises            2.76 ns        4.06 ns        2.17 ns        subarray_switch
+join on after sample's vdd/2 fall                   3.05 ns        4.50 ns        2.40 ns        subarray_switch
+top plates' difference kept over a cycle            0.966          0.966          0.965          subarray_switch
+=================================================== ============== ============== ============== =================
+
+Every figure comes from the extraction in that sign-off run. The difference kept is what charge sharing with the sub-arrays leaves. The same run plants the join's stack taking the short's first tap in place of its delayed one, in the schematic and the layout script alike, which subarray_nonoverlap fails at 0.28 ns at tt and 0.18 ns at ff_hot. The picture is drawn by ``doc/layout_png.py``.
+
+.. image:: subarray_switch_layout.png
+
 Power
 -----
 
-The analog blocks draw no static current, so their current follows the rate. At 2 MS/s and tt they draw 37.8 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). At 250 kS/s they draw 4.19 uA, taken by adc_rate over the 4 us from the first idle frame to the end of the conversion at 250 kS/s. The logic's current comes from the flow's power report at tt with the activity of real conversions at each speed (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of the converter benches does not draw from any source.
+The analog blocks draw no static current, so their current follows the rate. At 2 MS/s and tt they draw 40.0 uA from vdd, vrefp and vrefn together, each source's mean current counted by its magnitude (adc_dc). At 250 kS/s they draw 4.44 uA, taken by adc_rate over the 4 us from the first idle frame to the end of the conversion at 250 kS/s. The logic's current comes from the flow's power report at tt with the activity of real conversions at each speed (logic_flow). It includes the charging of its real output loads, the driver inputs and the wiring across the DAC, which the co-simulated logic of the converter benches does not draw from any source.
 
 =============================== ============ ============ ============ ============ ============================================
 source                          2 MS/s       2 MS/s       250 kS/s     250 kS/s     runs
                                 current      power        current      power
 =============================== ============ ============ ============ ============ ============================================
-vdd, analog blocks              9.9 uA       17.8 uW      1.27 uA      2.3 uW       adc_dc and adc_rate at tt, extracted
-vrefp                           14.0 uA      20.9 uW      1.46 uA      2.2 uW       adc_dc and adc_rate at tt, extracted
-vrefn, returned                 14.0 uA                   1.46 uA                   adc_dc and adc_rate at tt, extracted
-vdd, logic                      44.0 uA      79.2 uW      15.6 uA      28.1 uW      logic_flow, power report at tt
-total                           81.8 uA      118.0 uW     19.8 uA      32.6 uW
+vdd, analog blocks              10.7 uA      19.2 uW      1.34 uA      2.4 uW       adc_dc and adc_rate at tt, extracted
+vrefp                           14.7 uA      22.0 uW      1.55 uA      2.3 uW       adc_dc and adc_rate at tt, extracted
+vrefn, returned                 14.7 uA                   1.55 uA                   adc_dc and adc_rate at tt, extracted
+vdd, logic                      43.3 uA      77.9 uW      15.5 uA      27.9 uW      logic_flow, power report at tt
+total                           83.3 uA      119.2 uW     19.9 uA      32.6 uW
 =============================== ============ ============ ============ ============ ============================================
 
 The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. It takes the ENOB of the transistor sine near Nyquist at tt with the comparator's noise added, 9.76 (``make sine``), which holds at both speeds because the codes do not move with the speed (adc_rate).
@@ -336,7 +405,27 @@ whole converter                 68 fJ          150 fJ
 analog blocks alone             22 fJ          21 fJ
 =============================== ============== ==============
 
-The logic takes about 67% of the power at 2 MS/s and 86% at 250 kS/s. At 2 MS/s a third of its 79 uW charges the output loads, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. The reference current at 2 MS/s is 14.0 uA against 10.8 uA with the schematic array, because the drawn bottom plates carry 413 fF a side to fixed nodes and every unit about 0.96 fF of wiring to its own bottom plate, so the analog blocks miss their design target of 35 uA at tt. At ff_hot the analog blocks draw 14.1 uA at 250 kS/s, most of it leakage from vdd (11.6 uA) that does not fall with the rate.
+The logic takes about 65% of the power at 2 MS/s and 86% at 250 kS/s. At 2 MS/s part of its 78 uW charges the output loads, whose driver inputs fell from 6.4 fF to 4.1 fF each when the drivers were resized, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. The reference current at 2 MS/s is 14.7 uA against 10.8 uA with the schematic array, because the drawn bottom plates carry 413 fF a side to fixed nodes and every unit about 0.96 fF of wiring to its own bottom plate, and because the drivers' output stage grew to settle an octet within 3 ns, so the analog blocks miss their design target of 35 uA at tt. At 250 kS/s the analog blocks draw 4.44 uA to 4.63 uA at every corner, since their idle current is at most 0.25 uA.
+
+Idle current
+------------
+
+Through the idle frames of the slower speed nothing switches, and the analog blocks draw only leakage, held to 1 uA at every corner by the idle_current row. leaf_idle runs each leaf kind alone on supplies of its own in that state, sample high after 100 ns low, enable and the clock low, every bottom plate at its sampling level and an input of 1.2 V near full scale, and takes each supply's mean current over the second microsecond. The leaf_idle_current row holds the leaves' sum to 1 uA as well. The same bench steps each sample input from 0 to vdd in 100 ps and reads the charge that it draws, which gives the logic's load on the sample port.
+
+=============================================== ============== ============== ============== =================
+figure                                          tt             ss_cold        ff_hot         bench
+=============================================== ============== ============== ============== =================
+comparator, clock and enable low                1.21 nA        0.04 nA        242.9 nA       leaf_idle
+two sampling switches, tracking                 0.12 nA        0.11 nA        0.06 nA        leaf_idle
+two DAC sides with their 138 drivers            0.79 nA        0.63 nA        1.99 nA        leaf_idle
+sub-array switch, sample high                   0.42 nA        0.08 nA        0.05 nA        leaf_idle
+all leaves, at most 1 uA                        2.54 nA        0.86 nA        245.0 nA       leaf_idle
+converter, idle frames 2 to 6, at most 1 uA     3.7 nA         2.1 nA         243.6 nA       adc_rate
+sample load of one sampling switch              18.1 fF        16.9 fF        19.2 fF        leaf_idle
+sample load of the sub-array switch             8.9 fF         8.5 fF         9.0 fF         leaf_idle
+=============================================== ============== ============== ============== =================
+
+Every figure comes from the sign-off run with every leaf extracted. At ff_hot the comparator is the next leak, about 243 nA, and the converter's idle current follows it. Before the drivers were resized their input pMOS leaked about 140 nA each at ff_hot with the input high, leaf_idle gave 9.56 uA for the drivers, and adc_rate's record showed 9.85 uA from vdd through the idle frames, as R26 of the design review records.
 
 Logic implementation
 --------------------
@@ -346,12 +435,12 @@ The stock OpenROAD flow places and routes the logic on sky130hd with the kit's s
 ================================================== ============= =============
 figure                                             slow corner   fast corner
 ================================================== ============= =============
-worst setup slack                                  0.136 ns      2.075 ns
-worst hold slack                                   0.563 ns      0.177 ns
-latest output to the analog top, after the edge    2.864 ns      0.925 ns
+worst setup slack                                  0.086 ns      2.072 ns
+worst hold slack                                   0.558 ns      0.183 ns
+latest output to the analog top, after the edge    2.914 ns      0.928 ns
 ================================================== ============= =============
 
-The detailed router leaves no violation. The block holds 311 cells in a core of 6350 um2. The slow corner is the kit's ss Liberty at 1.60 V and -40 C and the fast corner its ff Liberty at 1.95 V and -40 C, each timed alone with the matching extraction rules. The outputs to the analog top arrive within the 3 ns that the DAC's settling budget allows at both corners, with two clock gates between the clock pin and the latest of them.
+The detailed router leaves no violation. The block holds 309 cells in a core of 6350 um2. The slow corner is the kit's ss Liberty at 1.60 V and -40 C and the fast corner its ff Liberty at 1.95 V and -40 C, each timed alone with the matching extraction rules. The outputs to the analog top arrive within the 3 ns that the DAC's settling budget allows at both corners, with two clock gates between the clock pin and the latest of them.
 
 Power-up
 --------
@@ -361,11 +450,10 @@ adc_dc starts every corner from unpowered supplies, which ramp to their values i
 Open items
 ----------
 
-Every row of the specification is met, the stretch row of 58 dB SNDR on the model included. These design targets, one condition during power-up and the blocks not yet drawn stay open, and ``signoff/pending`` lists them.
+Every row of the specification is met, the stretch row of 58 dB SNDR on the model included. These design targets and one condition during power-up stay open, and ``signoff/pending`` lists them.
 
 - The comparator's decision time misses its design target of 1.5 ns at ss_cold (1.77 ns) and ff_hot (1.52 ns), against the specification's 3 ns limit, which it meets.
-- The logic draws 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s against design targets of 40 uA and 12 uA.
+- The logic draws 43.3 uA at 2 MS/s and 15.5 uA at 250 kS/s against design targets of 40 uA and 12 uA.
 - While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by up to 0.98 V.
 - One array's mid-scale DNL on its own bench reaches -0.22 and +0.31 LSB at three sigma, against a design target of 0.25 LSB, with the limit of 0.5 LSB met. What remains after equal wiring is the kit's MIM mismatch at the 2.09 um unit.
-- The analog blocks draw 37.8 uA at 2 MS/s and tt against a design target of 35 uA, because of the drawn bottom plates' wiring.
-- The drivers and the sub-array switch are simulated from their schematics and are not drawn yet, and the drivers are not yet resized for leakage.
+- The analog blocks draw 40.0 uA at 2 MS/s and tt against a design target of 35 uA, because of the drawn bottom plates' wiring and the drivers' output stage.

@@ -205,13 +205,13 @@ Octet settling with the first output stage
    driver_settle on the first driver's schematic, whose output stage was 0.84/0.15 um and 0.42/0.15 um, settled one octet within 1 mV in 5.73 ns at tt against the 3 ns budget. The output stage is now 4.2/0.15 um in two fingers and 1.26/0.15 um, which settles in 1.34 ns at tt and 2.02 ns at ss_cold on the extraction. Each rising edge draws 3.8 fC more from vrefp at tt on the schematic (130.7 fC against 126.9 fC), and the analog blocks' current at 2 MS/s rose by 2.3 uA, as the power section says.
 
 A logic edge too slow for the driver's input
-   The first driver_settle deck drove the input from an inverter sized like inv_1, which gave a 3.2 ns edge into a level port's 114 fF. The flow's slow Liberty allows dfrtp_1 only 86 fF, so the flow would not leave such a cell on that port, and the deck now drives the input from a stage sized like dfrtp_2's output.
+   The first driver_settle deck drove the input from an inverter sized like inv_1, which is weak for a level port's 114 fF and gave a slow input edge. The flow's slow Liberty allows dfrtp_1 only 86 fF, so the flow would not leave such a cell on that port, and the deck now drives the input from a stage sized like dfrtp_2's output.
 
 Driver layout rules
    The metal 1 pads of the output pMOS's gate contacts were under the minimum area, and the tap implant widened the cell to 4.38 um, past the array's column pitch. The pads now extend downward, and the taps are inset by 0.14 um, so the cell is 4.13 um wide and five abutted copies in every flip pass Magic's rules.
 
 Sub-array switch leaking while sample is high
-   Alone in the idle state at ff_hot the sub-array switch drew 75 nA, almost all of it through the sample inverter's pMOS and the short complement's pMOS, each 0.84/0.15 um and off with its input high, and the join stack's first pMOS. These three are now 0.25 um long, and the cell draws 0.13 nA there, with the non-overlap and the join's delay no shorter than before.
+   Alone in the idle state at ff_hot the sub-array switch drew 75 nA, almost all of it through the sample inverter's pMOS and the short complement's pMOS, each 0.84/0.15 um and off with its input high, and the join stack's first pMOS. These three are now 0.25 um long, and leaf_idle gives 0.05 nA for the cell there in the sign-off run, with the non-overlap and the join's delay no shorter than before.
 
 Short's nMOS dark at ss_cold
    The first notes on the short and join gates said that their nMOS carries the plates near 0.9 V. At ss_cold the low-threshold nMOS needs 0.9 V plus 0.825 V on its gate, above the 1.62 V supply, so near 0.9 V only the pMOS conducts. subarray_switch takes the gaps from the pMOS alone where the nMOS never reaches its turn-on level.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. R16 to R20 and R24 and R25 come from the review of the plan for the second speed and the drawn array, R21 to R23 from the review of the switch's redesign, and C7 is a repair of the comparator's offset benches. C8 to C10 are repairs made while the capacitor array was drawn. Rows whose fix is not built yet say so, and ``signoff/pending`` lists the blocks that they wait for. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
+The plan was reviewed before design work by reading and hand calculation, with concrete cases worked through it. Findings R1 to R11 come from that review and S1 and S2 from a second reading of the plan. R12 to R15 and the repairs C1 to C6 come from the review of the first circuit, after every block had been simulated on its schematic. L1 is a change to the plan's comparator layout, made while drawing it. R16 to R20 and R24 and R25 come from the review of the plan for the second speed and the drawn array, R21 to R23 from the review of the switch's redesign, R26 to R28 from the review of the second speed, and C7 is a repair of the comparator's offset benches. C8 to C10 are repairs made while the capacitor array was drawn. Rows whose fix is not built yet say so, and ``signoff/pending`` lists the blocks that they wait for. Each row gives the failing case, its severity, the fix in the design or the reason for none, and the test or run in this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - About 51 registers at 32 MHz draw about 42 uA, more than any analog block and absent from the transistor figure, and would keep drawing it in the lower-power mode.
      - A logic line in the current budget, the flow's power report in the datasheet, and a gated logic clock for the lower-power speed.
-     - logic_flow prints the logic's mean current at each speed from the flow's power report at tt with the real output loads, 44.0 uA at 2 MS/s and 15.6 uA at 250 kS/s with the clock gated, and the datasheet adds it to the analog current. Both miss their design targets of R18, which ``signoff/pending`` lists.
+     - logic_flow prints the logic's mean current at each speed from the flow's power report at tt with the real output loads, 43.3 uA at 2 MS/s and 15.5 uA at 250 kS/s with the clock gated, and the datasheet adds it to the analog current. Both miss their design targets of R18, which ``signoff/pending`` lists.
    * - R9
      - medium
      - adc_dc and adc_model each run the whole converter at three corners, and a planted fault on a converter row would add three more runs.
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - Nothing bounds when the routed logic sets the DAC. A path of 5.5 ns at the slow corner leaves the DAC about 10 ns, where its error passes 1/2 LSB, and the co-simulated logic in adc_dc had no delay at all.
      - The co-simulated outputs arrive 3 ns after each falling edge in adc_dc, and the DAC must settle within 12 ns. The flow will constrain level_p, level_n and enable to arrive within 3 ns of the falling edge, clock tree included.
-     - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. The flow's constraints hold level_p, level_n, enable and sample to 3 ns after the falling edge with the tree included, and the routed outputs arrive by 2.864 ns at the slow corner with the clock gates in the clock path (logic_flow, setup slack rows).
+     - dac_settling row (at most 12 ns) at every corner and adc_dc with the 3 ns delay. The flow's constraints hold level_p, level_n, enable and sample to 3 ns after the falling edge with the tree included, and the routed outputs arrive by 2.914 ns at the slow corner with the clock gates in the clock path (logic_flow, setup slack rows).
    * - R12
      - medium
      - A noise fault planted in the comparator's first stage cannot fail its row. The extracted noise is 245 to 358 uV against 500 uV, and halving the tail's length moves an integrating stage's noise by 20% at most.
@@ -146,12 +146,12 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - Gating cannot bring the logic to 30 uA at 2 MS/s and 8 uA at 250 kS/s, because combinational switching, the output loads, the step counter and the root of the clock stay.
      - Design targets of 40 uA and 12 uA. Registers are gated in groups that change together, one conversion gate stops every gated register through tracking and the idle frames, valid stays on the free clock, and the idle frames are counted by three registers clocked once a frame.
-     - logic_flow prints logic_current_fast_ua and logic_current_slow_ua from the power report at tt with the activity of conversions at each speed, held by the logic_current_fast and logic_current_slow rows. They give 44.0 uA and 15.6 uA, so both targets are missed and listed in ``signoff/pending`` with the attempts made. adc_rate gives 4.13 uA for the analog blocks at 250 kS/s and tt on the extracted array, 3.43 uA before the array was drawn (slow_supply_current row, at most 5 uA).
+     - logic_flow prints logic_current_fast_ua and logic_current_slow_ua from the power report at tt with the activity of conversions at each speed, held by the logic_current_fast and logic_current_slow rows. They give 43.3 uA and 15.5 uA, so both targets are missed and listed in ``signoff/pending`` with the attempts made. adc_rate gives 4.44 uA for the analog blocks at 250 kS/s and tt with every leaf extracted, 3.43 uA before the array was drawn (slow_supply_current row, at most 5 uA).
    * - R19
      - medium
      - Removing the 30 fF wiring estimate once the array is drawn also removes the routes that no drawn cell holds, so the parasitics read low by 10 fF to 20 fF a side.
      - The analog top keeps route estimates on top_p, top_n, sub_p and sub_n, sized from the floorplan, and loses only the array's share.
-     - The analog top carries 8 fF on top_p and top_n and 3 fF on sub_p and sub_n for about 100 um and 30 um of route at 0.08 fF/um, beside the extracted array's own 70.8 fF, as the datasheet lists. The input_range row from dac_dnl on the extracted array and switch gives 1.2129 V, 1.2165 V and 1.2080 V at tt, ss_cold and ff_hot.
+     - The analog top carries 8 fF on top_p and top_n and 3 fF on sub_p and sub_n for about 100 um and 30 um of route at 0.08 fF/um, beside the extracted array's own 70.8 fF, as the datasheet lists. The input_range row from dac_dnl with every leaf extracted gives 1.2149 V, 1.2185 V and 1.2098 V at tt, ss_cold and ff_hot.
    * - R20
      - low
      - A range floor of 1.205 V leaves 5 mV beyond full scale, 2.2 sigma of the comparator's offset, so a converter with a three-sigma offset clips by one code at one end and the endpoint line tilts.
@@ -165,13 +165,13 @@ The plan was reviewed before design work by reading and hand calculation, with c
    * - R22
      - medium
      - A switch twice as wide adds about 0.75 units of effective top-plate parasitics and leaves the range at 1.2035 V at ff_hot.
-     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.75 mV at ff_hot, about 0.3 units, less than half the estimate, so the sub-array keeps its 16 units. One unit more would lift every corner by about 2.4 mV and leave the highest crossing 0.5 mV under the ceiling, and a seventeenth unit would not fit the two centre columns.
-     - input_range from dac_dnl with the switch and the array extracted gives 1.2129 V, 1.2165 V and 1.2080 V at tt, ss_cold and ff_hot. At the crossings (``doc/crossings.rst``) it lies between 1.20703 V at ss_cold_rc_low, 0.03 mV above the floor, and 1.21711 V at ff_hot_rc_high. The sub-array switch is still a schematic, and the range is set again when it is drawn.
+     - The sub-array is re-tuned on the extractions once the switch is chosen. The extracted switch of twice the width moved the range by 0.75 mV at ff_hot, about 0.3 units, less than half the estimate, so the sub-array keeps its 16 units. Once the sub-array switch was drawn as well, the range fell to 1.2075 V at ff_hot and to 1.2066 V at the ss_cold_rc_low crossing, under the floor. The dummy unit on the sub-array held no charge that sets the range, so its slot now holds the top unit of weight 4's upper half, joined to its octet's driver outside the array, and that unit's old place is a spare on vss. The sub-array then switches 16 units, which lifts every corner by about 2.3 mV.
+     - input_range from dac_dnl with every leaf extracted gives 1.2149 V, 1.2185 V and 1.2098 V at tt, ss_cold and ff_hot, against 1.2125 V, 1.2162 V and 1.2075 V before the unit moved. At the crossings (``doc/crossings.rst``) it lies between 1.2089 V at ss_cold_rc_low and 1.2192 V at ff_hot_rc_high.
    * - R23
      - medium
      - A larger switch gate falls later after sample, up to 1.3 ns at four times the width, and a join that comes first charges the sub-array from the input.
      - subarray_join_order stays met at every corner, or the join starts from a gate-low signal of the switch cell. The join still waits for the wider gate, so no gate-low signal is added.
-     - switch_sine prints the gate's fall after sample, 0.80 ns, 1.13 ns and 0.67 ns at tt, ss_cold and ff_hot on the extraction, against 0.55 ns, 0.79 ns and 0.46 ns before. The subarray_join_order row from dac_dnl with the switch extracted gives 1.45 ns, 2.14 ns and 1.21 ns of margin.
+     - switch_sine prints the gate's fall after sample, 0.80 ns, 1.13 ns and 0.67 ns at tt, ss_cold and ff_hot on the extraction, against 0.55 ns, 0.79 ns and 0.46 ns before. The subarray_join_order row from dac_dnl gives 1.45 ns, 2.14 ns and 1.21 ns of margin with the switch extracted, and 2.17 ns, 3.19 ns and 1.77 ns with the sub-array switch extracted too, whose drawn join comes later.
    * - R24
      - medium
      - adc_rate with two conversions at 250 kS/s runs about 9 us of transient, 10 to 11 CPU minutes a corner, beyond the 10-minute budget.
@@ -182,6 +182,21 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - A figure of merit of 1.8 V times every current counts the reference charge twice, once out of vrefp and again into vrefn.
      - The power counts what vdd and vrefp deliver, logic included, and the ENOB is that of a transistor sine near Nyquist with the comparator's estimated noise added in power.
      - The datasheet's power tables at both speeds count vdd and vrefp, logic included, and the figure of merit takes the ENOB of ``make sine`` at tt with the noise added, 9.76.
+   * - R26
+     - medium
+     - At ff_hot the analog blocks draw 13.3 uA at 250 kS/s, and 9.85 uA from vdd through every idle frame, where nothing switches. The driver's input pMOS (3/0.15 um) leaks about 140 nA when off, and half the 138 drivers hold their input high at the sampling levels. Alone in an idle state the comparator leaks 0.25 uA and the sub-array switch 0.08 uA.
+     - The driver's input inverter is 1.26/0.35 um and 0.42/0.18 um, and its output stage's off device has its gate beyond its source in either input state, so the 138 drivers leak 2.0 nA together at ff_hot, about 14 pA each. The sub-array switch's three pMOS that sit off while sample is high are 0.25 um long. The analog blocks' idle current is held to 1 uA at every corner.
+     - The idle_current row from adc_rate, the mean current magnitudes of vdd, vrefp and vrefn over the second to the sixth idle frame, gives 0.004 uA, 0.002 uA and 0.244 uA at tt, ss_cold and ff_hot. leaf_idle runs each leaf alone in the idle state at every corner, and the leaf_idle_current row holds their sum to 1 uA. At ff_hot the comparator draws 243 nA, the 138 drivers 2.0 nA, the two sampling switches 0.06 nA and the sub-array switch 0.05 nA, against 9.56 uA for the drivers before. adc_rate's current at 250 kS/s at ff_hot is 4.63 uA against 14.1 uA before.
+   * - R27
+     - low
+     - The driver's input inverter drives the output stage's two gates, about 2 fF, yet loads each level output with 6.4 fF, 0.88 pF over the 138 drivers.
+     - The input inverter is sized to its load, and the flow's output loads take its new input charge. The output stage grew to settle an octet within 1 mV in 3 ns at ss_cold.
+     - driver_settle in ``signoff/albite_driver.toml`` prints the input load, 4.07 fF at tt on the extraction, which the flow's constraints take as 4.1 fF, and the charge drawn from vrefp on a rising edge, 133.8 fC against the 122.2 fC that the octet takes. On the schematic at tt the first driver drew 126.9 fC and the new one 130.7 fC, so the slower edge into the larger output stage costs 3.8 fC an edge. logic_flow gives 43.3 uA at 2 MS/s and 15.5 uA at 250 kS/s, against 44.0 uA and 15.6 uA, with the sample port's load risen to the extracted switches' 18.1 fF and the sub-array switch's 8.9 fF.
+   * - R28
+     - low
+     - Inside the converter the comparator's threshold sits near -1.1 mV, from kickback onto the floating top plates, against -0.05 mV on the offset bench, whose inputs are driven by sources. The model takes the bench's value, so its codes near a transition lean by about half an LSB.
+     - adc_model takes its threshold from a staircase in which the comparator's inputs sit on 5.4 pF of top plate, tracked for two cycles and then held through the ten comparisons of a frame, each comparison's threshold weighted by the transitions that it decides.
+     - adc_model at every corner. The staircase gives -0.05 mV at every comparison and corner, the same as the driven bench, so a constant residue on floating plates leaves no threshold of its own and the model's threshold is unchanged. model_distance was 0.326, 0.232 and 0.267 LSB at tt, ss_cold and ff_hot on revision 16b6f18, with the drivers and the sub-array switch on their first schematics, and is 0.000 LSB at all three with every leaf extracted, every model code agreeing with the transistor code.
    * - C7
      - low
      - comparator_offset and adc_model's offset staircase clocked the comparator at 100 MHz, so each reset lasted 5 ns against the product's 15.6 ns and an incomplete reset would have shown as hysteresis.

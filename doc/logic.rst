@@ -286,17 +286,17 @@ data, valid                       falling    15.625     0        microcontroller
 level_p, level_n, enable, sample  falling    28.25      0        analog top, 3 ns after the falling edge
 ================================= ========== ========== ======== ==================================================
 
-Each output drives its real load. An input's capacitance is the charge it draws over a 0 to 1.8 V step of 100 ps in ngspice at tt, divided by 1.8 V: 6.4 fF for a driver, 15.3 fF for a bootstrap switch, 4.1 fF for the sub-array switch and 4.1 fF for the comparator's ``enable``. Every output to the analog top also runs 0.5 mm across the DAC at the 0.215 fF/um of met3, the platform's most capacitive routing layer, which adds 107.5 fF.
+Each output drives its real load. An input's capacitance is the charge it draws over a 0 to 1.8 V step in ngspice at tt, divided by 1.8 V, on the cell's extraction: 4.1 fF for a driver, from driver_settle, whose step comes from a register-sized stage, and 18.1 fF for a bootstrap switch and 8.9 fF for the sub-array switch, from leaf_idle's 100 ps steps, and 4.1 fF for the comparator's ``enable``. Every output to the analog top also runs 0.5 mm across the DAC at the 0.215 fF/um of met3, the platform's most capacitive routing layer, which adds 107.5 fF.
 
 =============================== ============================================================= ==========
 ports                           load                                                          fF
 =============================== ============================================================= ==========
-level_p, level_n [16:15]        16 drivers and the wire                                       209.9
-level_p, level_n [14:13]        8 drivers and the wire                                        158.7
-level_p, level_n [12:11]        4 drivers and the wire                                        133.1
-level_p, level_n [10:9]         2 drivers and the wire                                        120.3
-level_p, level_n [8:0]          1 driver and the wire                                         113.9
-sample                          two bootstrap switches, the sub-array switch and the wire     142.2
+level_p, level_n [16:15]        16 drivers and the wire                                       173.1
+level_p, level_n [14:13]        8 drivers and the wire                                        140.3
+level_p, level_n [12:11]        4 drivers and the wire                                        123.9
+level_p, level_n [10:9]         2 drivers and the wire                                        115.7
+level_p, level_n [8:0]          1 driver and the wire                                         111.6
+sample                          two bootstrap switches, the sub-array switch and the wire     152.6
 enable                          the comparator's clock gate and the wire                      111.6
 data, valid                     a microcontroller input and its wire                          10
 =============================== ============================================================= ==========
@@ -309,31 +309,27 @@ The run of ``signoff sim signoff/albite.toml logic_flow --corner tt`` on this re
 figure                        value     requirement
 ============================= ========= ====================================================
 route_violations              0         0
-setup_slack_slow_ns           0.136     at least 0
-hold_slack_slow_ns            0.563     at least 0
-setup_slack_fast_ns           2.075     at least 0
-hold_slack_fast_ns            0.177     at least 0
-output_arrival_slow_ns        2.864     at most 3, after the falling edge at ``clk``
-output_arrival_fast_ns        0.925     at most 3, after the falling edge at ``clk``
-logic_current_fast_ua         44.0      design target of at most 40, at 2 MS/s
-logic_current_slow_ua         15.6      design target of at most 12, at 250 kS/s
-logic_cells                   311
+setup_slack_slow_ns           0.086     at least 0
+hold_slack_slow_ns            0.558     at least 0
+setup_slack_fast_ns           2.072     at least 0
+hold_slack_fast_ns            0.183     at least 0
+output_arrival_slow_ns        2.914     at most 3, after the falling edge at ``clk``
+output_arrival_fast_ns        0.928     at most 3, after the falling edge at ``clk``
+logic_current_fast_ua         43.3      design target of at most 40, at 2 MS/s
+logic_current_slow_ua         15.5      design target of at most 12, at 250 kS/s
+logic_cells                   309
 logic_area_um2                6349.8
 ============================= ========= ====================================================
 
-The latest output is the upper half of weight 1 on the P side, ``level_p[2]``, at the slow corner, whose register takes the clock 1.33 ns after the port through the inverter and two gates. The cell count leaves out fill and tap cells. It holds the 56 registers, 5 falling-edge dfrtn on the free clock and 51 dfrtp behind the gates, with a tie cell each for their unused reset, and the area is that of the core. The power report divides as follows.
+The latest output is the LSB unit's level on the P side, ``level_p[0]``, at the slow corner, whose register takes the clock 1.34 ns after the port through the inverter and two gates. The cell count leaves out fill and tap cells. It holds the 56 registers, 5 falling-edge dfrtn on the free clock and 51 dfrtp behind the gates, with a tie cell each for their unused reset, and the area is that of the core. The power report divides by OpenROAD's own groups as follows.
 
 =============================================== ============ ==============
-cells                                           2 MS/s (uW)  250 kS/s (uW)
+group                                           2 MS/s (uW)  250 kS/s (uW)
 =============================================== ============ ==============
-output buffers and their loads                  25.3         3.2
-logic, with the inverter of the gates           13.9         7.3
-gated registers                                 12.4         2.0
-the ten gates behind the conversion gate        9.9          1.9
-free-clock registers                            9.6          9.5
-conversion gate                                 5.9          1.9
-free-clock buffer                               2.2          2.2
-total                                           79.2         28.0
+sequential                                      22.1         11.6
+combinational, output buffers included          36.9         9.4
+clock                                           19.0         6.9
+total                                           78.0         28.0
 =============================================== ============ ==============
 
-Both design targets are missed, as ``signoff/pending`` records. At 250 kS/s most of what is left runs in every cycle of the idle frames, the step counter and ``valid`` with their clock buffer, the counter's increment and decodes and the conversion gate with its inverter.
+With the resized drivers each level port's load fell by 2.3 fF a driver, and the current at 2 MS/s fell from 44.0 uA to 43.3 uA. Both design targets are missed, as ``signoff/pending`` records. At 250 kS/s most of what is left runs in every cycle of the idle frames, the step counter and ``valid`` with their clock buffer, the counter's increment and decodes and the conversion gate with its inverter.

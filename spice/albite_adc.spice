@@ -21,9 +21,9 @@ xdac_n top_n sub_n
 + level_n7 level_n6 level_n5 level_n4 level_n3 level_n2 level_n1 level_n0
 + vrefp vrefn vdd vss albite_cdac
 
-* The sub-arrays (weights 3, 2 and 1, the LSB unit and the dummy, 16 units) are shorted together
-* while tracking and joined to the top plates once the sampling switches are open, so the input
-* is sampled on 496 units plus the parasitics while all 512 units switch. This recovers the full
+* The sub-arrays (weights 3, 2 and 1, the LSB unit and one unit of weight 4, 16 units) are shorted
+* together while tracking and joined to the top plates once the sampling switches are open, so the
+* input is sampled on 495 units plus the parasitics while all 511 units switch. This recovers the full
 * scale that the top-plate parasitics take away and leaves about 2 LSB beyond 1.2 V for offset.
 xsubarray top_p top_n sub_p sub_n sample vdd vss albite_subarray_switch
 
