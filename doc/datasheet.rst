@@ -18,7 +18,7 @@ Features
 - Bottom-plate drivers one array column wide and a sub-array switch with its non-overlapping generator, drawn and extracted, which leave the analog blocks 0.25 uA or less through the idle frames at every corner.
 - Synchronous logic of 56 falling-edge registers, 51 of them behind 11 integrated clock gates, placed and routed with the kit's standard cells.
 - A second speed of 250 kS/s from the same clock, whose codes equal those at 2 MS/s.
-- SNDR of 60.3 dB to 60.7 dB (ENOB 9.72 to 9.79) over the corners, from the model, and of 60.4 dB to 61.7 dB near Nyquist from a transistor sine with the comparator's noise added.
+- SNDR of 60.3 dB to 60.7 dB (ENOB 9.72 to 9.79) over the corners, from the model, and of 60.9 dB to 61.3 dB near Nyquist from a transistor sine with the comparator's noise added.
 - 40.0 uA for the analog blocks and 43.3 uA for the logic at 2 MS/s and tt, 4.4 uA and 15.5 uA at 250 kS/s.
 - Supply 1.62 V to 1.98 V, temperature -40 C to 85 C.
 
@@ -208,28 +208,28 @@ The check of ``signoff/albite.toml`` plants a wiring slip in the DAC to show tha
 Sine near Nyquist on transistors
 --------------------------------
 
-``make sine`` runs the whole converter on transistors with a coherent sine near Nyquist, outside CI. The comparator, the capacitor array and the sampling switch are simulated from their extractions, the drivers and the sub-array switch from their schematics, and the logic is co-simulated, as in adc_dc. The input is a sine of 1.146 V peak differential at 984.375 kHz, bin 63 of 128 conversions at 2 MS/s, through 50 ohm a side. Each record of 128 conversions is compared with an ideal 10-bit quantizer of the sine fitted to the converter's own codes (amplitude, phase and offset), rounded, on the same sampling instants. A record this short leaves even an ideal quantizer with harmonics between -69 and -77 dBc, so the two are compared harmonic by harmonic. Transient devices make no noise, so the comparator's estimated noise and the sampled kT/C noise of the model's table are added to the converter's error in power for the last two rows. The figures come from one run of ``make sine`` on revision 65844bd, which took 50 to 54 CPU minutes a corner.
+``make sine`` runs the whole converter on transistors with a coherent sine near Nyquist, outside CI. Every leaf is simulated from its extraction and the logic is co-simulated, as in adc_dc. The input is a sine of 1.146 V peak differential at 984.375 kHz, bin 63 of 128 conversions at 2 MS/s, through 50 ohm a side. Each record of 128 conversions is compared with an ideal 10-bit quantizer of the sine fitted to the converter's own codes (amplitude, phase and offset), rounded, on the same sampling instants. A record this short leaves even an ideal quantizer with harmonics between -69 and -77 dBc, so the two are compared harmonic by harmonic. Transient devices make no noise, so the comparator's estimated noise and the sampled kT/C noise of the model's table are added to the converter's error in power for the last two rows. The figures come from one run of ``make sine`` on revision 2f6ee63, whose circuits this revision keeps, which took 59 to 62 CPU minutes a corner.
 
 ========================================= ================= ================== =================
 figure, converter against ideal quantizer tt                ss_cold            ff_hot
 ========================================= ================= ================== =================
-amplitude                                 -0.49 dBFS        -0.52 dBFS         -0.45 dBFS
-SNDR                                      61.3 / 61.4 dB    62.3 / 62.8 dB     61.5 / 61.6 dB
-SFDR                                      72.0 / 71.7 dB    73.8 / 72.1 dB     71.3 / 72.6 dB
-second harmonic                           -80.8 / -76.6 dBc -103.9 / -87.7 dBc -86.7 / -84.1 dBc
-third harmonic                            -80.6 / -94.8 dBc -74.4 / -90.5 dBc  -76.2 / -74.8 dBc
-fourth harmonic                           -80.9 / -83.8 dBc -83.9 / -98.0 dBc  -86.0 / -84.9 dBc
-fifth harmonic                            -79.9 / -84.6 dBc -79.4 / -79.5 dBc  -81.3 / -87.6 dBc
-sixth harmonic                            -83.5 / -82.1 dBc -94.5 / -84.9 dBc  -85.2 / -86.4 dBc
-seventh harmonic                          -85.2 / -79.5 dBc -92.0 / -80.8 dBc  -73.5 / -76.6 dBc
-ENOB                                      9.89 / 9.91       10.06 / 10.14      9.92 / 9.94
+amplitude                                 -0.51 dBFS        -0.54 dBFS         -0.47 dBFS
+SNDR                                      62.0 / 62.0 dB    61.9 / 62.1 dB     62.1 / 62.5 dB
+SFDR                                      72.9 / 72.2 dB    71.9 / 73.3 dB     73.7 / 71.9 dB
+second harmonic                           -87.9 / -79.1 dBc -81.4 / -78.9 dBc  -77.1 dBc / none
+third harmonic                            -76.6 / -78.5 dBc -79.8 / -80.1 dBc  -82.9 / -76.4 dBc
+fourth harmonic                           -85.2 / -82.0 dBc -80.0 / -79.2 dBc  -81.1 dBc / none
+fifth harmonic                            -82.8 / -82.2 dBc -86.9 / -92.9 dBc  -121.2 / -78.8 dBc
+sixth harmonic                            -87.4 / -85.0 dBc -88.1 / -82.1 dBc  -88.4 dBc / none
+seventh harmonic                          -72.9 / -74.1 dBc -77.0 / -82.6 dBc  -76.2 / -78.9 dBc
+ENOB                                      10.00 / 10.01     9.98 / 10.02       10.02 / 10.09
 noise added                               308 uV            247 uV             361 uV
-SNDR with the noise added                 60.5 dB           61.7 dB            60.4 dB
-ENOB with the noise added                 9.76              9.95               9.74
-model SNDR at -0.5 dBFS, 4096 conversions 60.4 dB           60.8 dB            60.2 dB
+SNDR with the noise added                 61.1 dB           61.3 dB            60.9 dB
+ENOB with the noise added                 9.85              9.89               9.82
+model SNDR at -0.5 dBFS, 4096 conversions 60.6 dB           60.7 dB            60.3 dB
 ========================================= ================= ================== =================
 
-The converter's SNDR lies within 0.12 dB, 0.44 dB and 0.12 dB of the ideal quantizer's on the same record at tt, ss_cold and ff_hot. The largest departure is the third harmonic at ss_cold, -74.4 dBc against -90.5 dBc, where the switch alone gives -77.7 dBc on its own bench. With the noise added the SNDR lies 0.1 dB, 0.9 dB and 0.2 dB above the model's, whose record is longer and holds a draw of the unit mismatch. The ENOB with the noise added, 9.76 at tt, is the one that the figure of merit takes.
+The converter's SNDR lies within 0.03 dB, 0.20 dB and 0.44 dB of the ideal quantizer's on the same record at tt, ss_cold and ff_hot. Where the ideal quantizer's record has no even harmonic at ff_hot the table says none, and there the converter's largest spur is the second harmonic, -77.1 dBc. With the noise added the SNDR lies 0.5 dB, 0.6 dB and 0.6 dB above the model's, whose record is longer and holds a draw of the unit mismatch. The ENOB with the noise added, 9.85 at tt, is the one that the figure of merit takes. On revision 65844bd, with the drivers and the sub-array switch on their first schematics, the same run gave 61.3 dB, 62.3 dB and 61.5 dB, and an ENOB with the noise added of 9.76 at tt.
 
 Transfer and gain
 -----------------
@@ -396,13 +396,13 @@ vdd, logic                      43.3 uA      77.9 uW      15.5 uA      27.9 uW  
 total                           83.3 uA      119.2 uW     19.9 uA      32.6 uW
 =============================== ============ ============ ============ ============ ============================================
 
-The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. It takes the ENOB of the transistor sine near Nyquist at tt with the comparator's noise added, 9.76 (``make sine``), which holds at both speeds because the codes do not move with the speed (adc_rate).
+The charge that vrefn takes back is not credited, since a reference buffer cannot return it, so the power counts what vdd and vrefp deliver. The Walden figure of merit is the power over 2 to the ENOB times the sample rate. It takes the ENOB of the transistor sine near Nyquist at tt with the comparator's noise added, 9.85 (``make sine``), which holds at both speeds because the codes do not move with the speed (adc_rate).
 
 =============================== ============== ==============
 figure of merit                 2 MS/s         250 kS/s
 =============================== ============== ==============
-whole converter                 68 fJ          150 fJ
-analog blocks alone             22 fJ          21 fJ
+whole converter                 64 fJ          141 fJ
+analog blocks alone             22 fJ          20 fJ
 =============================== ============== ==============
 
 The logic takes about 65% of the power at 2 MS/s and 86% at 250 kS/s. At 2 MS/s part of its 78 uW charges the output loads, whose driver inputs fell from 6.4 fF to 4.1 fF each when the drivers were resized, and at 250 kS/s most of its 28 uW goes to the step counter and ``valid``, which take every cycle, with their clock buffer and the first clock gate. The logic misses its design targets of 40 uA at 2 MS/s and 12 uA at 250 kS/s, as listed below. The reference current at 2 MS/s is 14.7 uA against 10.8 uA with the schematic array, because the drawn bottom plates carry 413 fF a side to fixed nodes and every unit about 0.96 fF of wiring to its own bottom plate, and because the drivers' output stage grew to settle an octet within 3 ns, so the analog blocks miss their design target of 35 uA at tt. At 250 kS/s the analog blocks draw 4.44 uA to 4.63 uA at every corner, since their idle current is at most 0.25 uA.

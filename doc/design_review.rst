@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - medium
      - A transistor sine of the whole converter at 984 kHz and 1.15 V peak gives a third harmonic of -66.8 dBc at ss_cold against -76.7 dBc from an ideal quantizer of the fitted sine on the same 128 points, because the bootstrapped switch still tracks at the sampling edge with a time constant that follows the input.
      - The switch is sized by a bench of its own, switch_sine, for an SFDR of at least 70 dBc at every corner, and the whole converter is judged harmonic by harmonic against an ideal quantizer on the same record. The switch is now 28/0.5 um, twice the width of the first, with a 1.35 pF bootstrap capacitor.
-     - The switch_sfdr row of ``signoff/albite_bootstrap_switch.toml`` on the extracted switch gives 103.6 dBc at tt, 77.7 dBc at ss_cold, 102.0 dBc at ff_hot and 74.0 dBc at fs_cold, a crossing that the configuration adds as a corner, against 66.5 dBc at ss_cold for the first switch's schematic on the same bench. With a 0.97 pF capacitor the crossings gave 68.9 dBc at fs_cold. The planted quarter-size bootstrap capacitor fails the row at 27.2 dBc at fs_cold. ``make sine`` runs the whole converter near Nyquist at three corners. On revision 65844bd its SNDR lies 0.12 dB, 0.44 dB and 0.12 dB below an ideal quantizer's on the same record at tt, ss_cold and ff_hot, and the third harmonic at ss_cold is -74.4 dBc against -66.8 dBc before, as the datasheet records.
+     - The switch_sfdr row of ``signoff/albite_bootstrap_switch.toml`` on the extracted switch gives 103.6 dBc at tt, 77.7 dBc at ss_cold, 102.0 dBc at ff_hot and 74.0 dBc at fs_cold, a crossing that the configuration adds as a corner, against 66.5 dBc at ss_cold for the first switch's schematic on the same bench. With a 0.97 pF capacitor the crossings gave 68.9 dBc at fs_cold. The planted quarter-size bootstrap capacitor fails the row at 27.2 dBc at fs_cold. ``make sine`` runs the whole converter near Nyquist at three corners. On revision 65844bd its SNDR lay 0.12 dB, 0.44 dB and 0.12 dB below an ideal quantizer's on the same record at tt, ss_cold and ff_hot, and the third harmonic at ss_cold was -74.4 dBc against -66.8 dBc before. On revision 2f6ee63, with every leaf extracted, it lies 0.03 dB, 0.20 dB and 0.44 dB below, and the third harmonic at ss_cold is -79.8 dBc, as the datasheet records.
    * - R18
      - medium
      - Gating cannot bring the logic to 30 uA at 2 MS/s and 8 uA at 250 kS/s, because combinational switching, the output loads, the step counter and the root of the clock stay.
@@ -181,7 +181,7 @@ The plan was reviewed before design work by reading and hand calculation, with c
      - low
      - A figure of merit of 1.8 V times every current counts the reference charge twice, once out of vrefp and again into vrefn.
      - The power counts what vdd and vrefp deliver, logic included, and the ENOB is that of a transistor sine near Nyquist with the comparator's estimated noise added in power.
-     - The datasheet's power tables at both speeds count vdd and vrefp, logic included, and the figure of merit takes the ENOB of ``make sine`` at tt with the noise added, 9.76.
+     - The datasheet's power tables at both speeds count vdd and vrefp, logic included, and the figure of merit takes the ENOB of ``make sine`` at tt with the noise added, 9.85 on revision 2f6ee63.
    * - R26
      - medium
      - At ff_hot the analog blocks draw 13.3 uA at 250 kS/s, and 9.85 uA from vdd through every idle frame, where nothing switches. The driver's input pMOS (3/0.15 um) leaks about 140 nA when off, and half the 138 drivers hold their input high at the sampling levels. Alone in an idle state the comparator leaks 0.25 uA and the sub-array switch 0.08 uA.

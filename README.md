@@ -19,7 +19,7 @@ Each DAC keeps weights 3, 2 and 1, its LSB unit and one unit of weight 4 (16 uni
 
 ## Results
 
-Every leaf is drawn, the comparator, the capacitor array, the sampling switch, the bottom-plate driver and the sub-array switch, and every bench simulates their extracted layouts (capacitance only). The analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate, adc_model or leaf_idle with all five leaves extracted. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or the configuration in `signoff/` of the block that holds the bench, for dac_array, switch_sine, driver_settle and subarray_switch) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. The two rows of the sine near Nyquist come from one run of `make sine` on revision 65844bd, which has the same circuits. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
+Every leaf is drawn, the comparator, the capacitor array, the sampling switch, the bottom-plate driver and the sub-array switch, and every bench simulates their extracted layouts (capacitance only). The analog top carries estimated loads for the routes that no drawn cell holds. A converter figure marked extracted comes from a run of dac_dnl, adc_dc, adc_overrange, adc_rate, adc_model or leaf_idle with all five leaves extracted. Every figure was printed by the bench named, in a run of `signoff run signoff/albite.toml` (or the configuration in `signoff/` of the block that holds the bench, for dac_array, switch_sine, driver_settle and subarray_switch) on this revision, the run that `bash .ci/run` makes, and `signoff sim signoff/albite.toml BENCH --corner CORNER` gives the same figure for one bench and corner. The two rows of the sine near Nyquist come from one run of `make sine` on revision 2f6ee63, which has the same circuits. ss_cold is the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C.
 
 | figure | specification | tt | ss_cold | ff_hot | source | bench |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Every leaf is drawn, the comparator, the capacitor array, the sampling switch, t
 | model's unrounded code outside the transistor code | 0.5 LSB max | 0.00 LSB | 0.00 LSB | 0.00 LSB | model | adc_model |
 | SNDR at -0.5 dBFS (stretch) | 58 dB min | 60.6 dB | 60.7 dB | 60.3 dB | model | adc_model |
 | ENOB, largest INL and DNL of one mismatch draw | | 9.77, 0.09 LSB, 0.09 LSB | 9.79, 0.07 LSB, 0.07 LSB | 9.72, 0.05 LSB, 0.04 LSB | model | adc_model |
-| SNDR of a sine at 984 kHz near Nyquist, 128 conversions, against an ideal quantizer on the same record | | SINE_TT | SINE_SS | SINE_FF | extracted | make sine, outside CI |
-| the same with the comparator's estimated noise added, and its ENOB | | NOISE_TT | NOISE_SS | NOISE_FF | extracted | make sine, outside CI |
+| SNDR of a sine at 984 kHz near Nyquist, 128 conversions, against an ideal quantizer on the same record | | 62.0 / 62.0 dB | 61.9 / 62.1 dB | 62.1 / 62.5 dB | extracted | make sine, outside CI |
+| the same with the comparator's estimated noise added, and its ENOB | | 61.1 dB, 9.85 | 61.3 dB, 9.89 | 60.9 dB, 9.82 | extracted | make sine, outside CI |
 | SFDR of the sampling switches alone, same sine (fs_cold 74.0 dBc) | 70 dBc min | 103.6 dBc | 77.7 dBc | 102.0 dBc | extracted | switch_sine |
 | codes of 1.2007 V at 2 MS/s, at 250 kS/s after seven idle frames and at 2 MS/s again, largest minus smallest | 1 LSB max | 0 LSB (1018 each) | 0 LSB (1016 each) | 0 LSB (1020 each) | extracted | adc_rate |
 | switch gate droop over the 118-cycle tracking phase | | 1.43 mV | 1.00 mV | 2.44 mV | extracted | adc_rate |
@@ -54,7 +54,7 @@ Every leaf is drawn, the comparator, the capacitor array, the sampling switch, t
 | router violations, setup and hold slack at the slow and fast corners | 0, 0 ns min | 0; 0.086, 0.558, 2.072, 0.183 ns | | | routed logic | logic_flow |
 | logic current at 2 MS/s and at 250 kS/s | 40 and 12 uA max, design targets | 43.3 and 15.5 uA | | | routed logic | logic_flow |
 
-The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, one array's mid-scale DNL on its own bench meets its 0.5 LSB limit but misses the design target of 0.25 LSB at three sigma, the analog blocks' 40.0 uA misses its design target of 35 uA, and the logic's 43.3 uA at 2 MS/s and 15.5 uA at 250 kS/s miss their design targets of 40 uA and 12 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 6, 259, 512, 765 and 1018, which lie on their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 83.3 uA at 2 MS/s and 19.9 uA at 250 kS/s at tt. Counting the power that vdd and vrefp deliver, 119.2 uW and 32.6 uW, the Walden figure of merit at the ENOB of the transistor sine near Nyquist with the noise added (FOM_ENOB) is FOM_FAST and FOM_SLOW per conversion step. The 1.207 V floor of the input range, the code spread across speeds, the current at 250 kS/s, the idle currents, the driver's settling, the sub-array switch's non-overlap and the two logic currents are limits of the project's own, set by its plan and design review, and the current at 250 kS/s and the logic currents are design targets.
+The decision time meets its 3 ns limit at every corner but misses the design target of 1.5 ns at ss_cold and ff_hot, one array's mid-scale DNL on its own bench meets its 0.5 LSB limit but misses the design target of 0.25 LSB at three sigma, the analog blocks' 40.0 uA misses its design target of 35 uA, and the logic's 43.3 uA at 2 MS/s and 15.5 uA at 250 kS/s miss their design targets of 40 uA and 12 uA, as `signoff/pending` records. The model rows come from the Python model in `model/`, whose sampling gain, weight steps, comparator offset and noise adc_model simulates at each corner before it compares the model with a transistor run of the converter. The logic's figures come from its RTL in Icarus and from the stock OpenROAD flow on sky130hd, whose slow and fast corners are the kit's Liberty at 1.60 V and 1.95 V with a 5% derate. At tt the five inputs of -1.1993, -0.5993, 0.0007, 0.6007 and 1.2007 V convert to codes 6, 259, 512, 765 and 1018, which lie on their endpoint line. The logic's own current is not in the transistor figure, because the logic is co-simulated, and comes from the flow's power report instead. With the logic the converter draws 83.3 uA at 2 MS/s and 19.9 uA at 250 kS/s at tt. Counting the power that vdd and vrefp deliver, 119.2 uW and 32.6 uW, the Walden figure of merit at the ENOB of the transistor sine near Nyquist with the noise added (9.85) is 64 fJ and 141 fJ per conversion step. The 1.207 V floor of the input range, the code spread across speeds, the current at 250 kS/s, the idle currents, the driver's settling, the sub-array switch's non-overlap and the two logic currents are limits of the project's own, set by its plan and design review, and the current at 250 kS/s and the logic currents are design targets.
 
 The comparator's layout is 15.3 um by 32.5 um (497 um2) and carries 87 fF of extracted wiring capacitance over all its nets, as `signoff run signoff/albite_comparator.toml` prints. That run signs the comparator off (SIGNOFF PASS) on DRC in KLayout's deck and Magic's full rules, LVS, and the decision time on the extraction at every corner, and it plants two faults that must be caught. The capacitor array's layout is 271.4 um by 37.3 um (10131 um2) a side and carries 1322 fF of extracted wiring capacitance, 71.1 fF of it from the top plate to fixed nodes, as `signoff run signoff/albite_cdac_array.toml` and `signoff extract` print. That run signs the array off (SIGNOFF PASS) on DRC in both decks, LVS and the array's own mid-scale DNL on the extraction, and plants a layout slip that LVS must catch. The sampling switch's layout is 45.7 um by 27.5 um (1256 um2) and carries 125 fF of extracted wiring capacitance, 4.9 fF of it on the drain that meets the top plate. `signoff run signoff/albite_bootstrap_switch.toml` signs it off (SIGNOFF PASS) on DRC in both decks, LVS and switch_sfdr on the extraction at tt, ss_cold, ff_hot and the fs_cold crossing, and plants a bootstrap capacitor drawn at a quarter of its area, which switch_sfdr must catch. The driver's layout is 4.13 um by 5.30 um (21.9 um2), one array column wide, with 7.4 fF of extracted wiring, and `signoff run signoff/albite_driver.toml` signs it off (SIGNOFF PASS) on DRC in both decks, LVS and driver_settle on the extraction at every corner, with an output pMOS drawn at the input pMOS's channel length that driver_settle must catch. The sub-array switch's layout is 30.30 um by 10.20 um (309 um2) with 59.1 fF of extracted wiring, and `signoff run signoff/albite_subarray_switch.toml` signs it off (SIGNOFF PASS) on DRC in both decks, LVS and subarray_nonoverlap on the extraction at every corner, with a join that takes the short's first tap, which subarray_nonoverlap must catch. `signoff run signoff/albite.toml` also plants two faults: a driver of a weight-8 octet that takes the level bit of weight 7, which the DAC's mid-scale DNL row catches, and two weights switched in the wrong order in the logic, which the logic bench catches. The datasheet in `doc/datasheet.rst` gives the conditions of each figure, and `doc/crossings.rst` the runs at the crossings of the specification's ranges.
 
