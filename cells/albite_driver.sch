@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l3 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {1.26/0.35 um. The long channel keeps its off current with in high under 1 pA at ff_hot, and the width lifts the output gates in time for the falling edge} 240 -50 0 0 0.2 0.2 {}
+T {1.26/0.35 um. The long channel holds its off current with in high to picoamperes at ff_hot, and the width lifts the output gates in time for the falling edge} 240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 0 {name=M2
 L=0.18
 W=0.42
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 580 -130 0 1 {name=l5 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 540 -100 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 580 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {0.42/0.18 um. Just past minimum length, which keeps its off current with in low under 1 pA at ff_hot, and strong enough to pull the output gates down for the rising edge} 500 -50 0 0 0.2 0.2 {}
+T {0.42/0.18 um. Just past minimum length, which holds its off current with in low to picoamperes at ff_hot, and strong enough to pull the output gates down for the rising edge} 500 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -100 0 0 {name=M3
 L=0.15
 W=4.2
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 840 -130 0 1 {name=l9 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l10 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l11 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {4.2/0.15 um in two fingers, which settle the octet and its strip within 1 mV of vrefp in 2.0 ns at ss_cold. Off, its gate sits 0.48 V above vrefp, so minimum length leaks under 1 pA} 760 -50 0 0 0.2 0.2 {}
+T {4.2/0.15 um in two fingers, which settle the octet and its strip within 1 mV of vrefp in 2.0 ns at ss_cold. Off, its gate sits vdd less vrefp above its source, 0.48 V at ff_hot, so minimum length holds it off} 760 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -100 0 0 {name=M4
 L=0.15
 W=1.26
@@ -86,4 +86,4 @@ C {devices/lab_pin.sym} 1100 -130 0 1 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1060 -100 0 0 {name=l14 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 1100 -70 0 1 {name=l15 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1100 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {1.26/0.15 um, which settles the octet within 1 mV of vrefn in 2.0 ns at ss_cold. Off, its gate sits 0.3 V below vrefn, so minimum length leaks under 1 pA} 1020 -50 0 0 0.2 0.2 {}
+T {1.26/0.15 um, which settles the octet within 1 mV of vrefn in 2.0 ns at ss_cold. Off, its gate sits 0.3 V below its source, so minimum length holds it off} 1020 -50 0 0 0.2 0.2 {}

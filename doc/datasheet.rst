@@ -267,7 +267,7 @@ wiring capacitance on fn and on fp             14.3 fF each
 Capacitor array layout
 ----------------------
 
-``layout/albite_cdac_array.tcl`` draws one side's array in Magic with the kit's MIM generator and its own wiring, and ``make layout`` writes it to ``build/layout/albite_cdac_array.gds``. The units sit on a pitch of 4.13 um by 3.57 um in 64 columns of 8 rows, inside a ring of 148 dummy units whose plates are tied to vss. The pitch is set by the spacing of different bottom plates and of a MIM to another plate's metal 3. Each octet fills one column, so its eight units cancel a vertical gradient by themselves. The columns of weights 8 to 4 are interleaved across the width, and the right half mirrors the left, so a horizontal gradient cancels in every weight to first order. The two centre columns hold the sub-array, weights 3, 2 and 1 with the halves of each side by side, the LSB unit and the top unit of weight 4's upper half on a bottom track of its own. That unit's place at the top of its octet's column is a spare whose plates are tied to the ring's vss, and the column's top strap stops at the rung below it.
+``layout/albite_cdac_array.tcl`` draws one side's array in Magic with the kit's MIM generator and its own wiring, and ``make layout`` writes it to ``build/layout/albite_cdac_array.gds``. The units sit on a pitch of 4.13 um by 3.57 um in 64 columns of 8 rows, inside a ring of 148 dummy units whose plates are tied to vss. The pitch is set by the spacing of different bottom plates and of a MIM to another plate's metal 3. Each octet fills one column, so its eight units cancel a vertical gradient by themselves. The columns of weights 8 to 4 are interleaved across the width, and the right half mirrors the left, so a horizontal gradient cancels in every weight to first order, except for the one unit of weight 4 that sits in the centre, 17 columns from its octet. The two centre columns hold the sub-array, weights 3, 2 and 1 with the halves of each side by side, the LSB unit and the top unit of weight 4's upper half on a bottom track of its own. That unit's place at the top of its octet's column is a spare whose plates are tied to the ring's vss, and the column's top strap stops at the rung below it. The moved unit's track joins its octet's driver along the array's bottom edge, about 70 um of route that no drawn cell holds and that carries no estimate, since it lies on a driven bottom plate and not on a top plate.
 
 Each unit's bottom plate joins its group's metal 1 track under a metal 2 sheet of its own, and every bottom-plate port leaves by the bottom edge. The top plate is a metal 4 mesh over the 62 octet columns, a strap over each column, a wire in every gap beside the top plates and a rung in every row gap, and it joins a bus 3 um above the ring. The sub-array's straps meet on the centre line and leave by the bottom edge between the bottom-plate tracks. No top-plate wire crosses another net's bottom-plate wire, and every unit cell is drawn alike, so every unit carries the same wiring to its own bottom plate and the ratios hold. The P and N arrays are meant to be placed as mirror images about the comparator's axis.
 

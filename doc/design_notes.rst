@@ -228,6 +228,12 @@ A comparison read as a redirection
 Input range under its floor at a crossing
    With the sub-array switch drawn the range fell by 0.35 mV to 0.5 mV, to 1.2075 V at ff_hot, and dac_dnl at the ss_cold_rc_low crossing gave 1.20659 V against the 1.207 V floor. The dummy unit on the sub-array held no charge that sets the range, so its slot now holds the top unit of weight 4's upper half on a bottom track of its own, joined to its octet's driver outside the array, and that unit's old place is a spare on vss. The sub-array switches one unit more, and the range rose by about 2.3 mV, to 1.2089 V at ss_cold_rc_low and 1.2192 V at ff_hot_rc_high, inside the row at every crossing.
 
+Idle bench not run by the sign-off
+   leaf_idle was first added to ``signoff/albite.toml`` with no row, and ``signoff run`` leaves out a bench that no row uses, so the table of leaves would never have been printed in CI. The leaf_idle_current row now holds the leaves' sum to the same 1 uA as the converter's idle current.
+
+adc_rate's input near a transition after the re-tune
+   Once the unit moved to the sub-array, adc_model's unrounded code for adc_rate's input of 1.2016 V lay about 0.05 LSB from a transition at ss_cold. adc_rate now converts 1.2007 V, adc_dc's last input, where the unrounded code lies at least 0.3 LSB from a transition at every corner and the transistor codes agree with the model's.
+
 Input loads read with a long time step
    leaf_idle first took the charge that sample draws from its idle run, whose steps are up to 42 ns, and read 25.2 fF a switch and 13.0 fF for the sub-array switch at tt. A second run of 105 ns with a 5 ps step reads 18.2 fF and 8.9 fF.
 
