@@ -88,7 +88,7 @@ temperature                  27 C        -40 C        85 C
 MIM and resistor corner      typical     high         low
 ============================ =========== ============ ===========
 
-The references stay at 0.3 V and 1.5 V and the input common mode at 0.9 V at every corner.
+The references stay at 0.3 V and 1.5 V and the input common mode at 0.9 V at every corner. Every converter figure holds with each input driven through 50 ohm and each reference and the supply through 5 ohm without decoupling, as adc_dc drives them. The input source must settle the sampling capacitance of about 5.7 pF a side within the 187.5 ns track, and the reference sources must deliver the DAC's charge within each half cycle, so an input source of 10 kohm or undecoupled references of 1 kohm fail. Runs of adc_dc's deck on the extraction at tt with only those resistances changed, outside the sign-off, gave codes 7, 255, 512, 768 and 1017 with each reference through 1 kohm, 4.5 LSB from the endpoint line, and codes 25, 250, 501, 755 and 1008 with each input through 10 kohm, up to 19 codes from the 6, 259, 512, 765 and 1018 that the deck gives as it stands.
 
 Analog top ports
 ----------------
@@ -445,7 +445,7 @@ The detailed router leaves no violation. The block holds 309 cells in a core of 
 Power-up
 --------
 
-adc_dc starts every corner from unpowered supplies, which ramp to their values in 100 ns. The logic is reset while the supplies settle and then holds ``sample`` low for two cycles so that the bootstrap capacitors charge before the first track. The first conversion after reset is valid. While the supply ramps, the source junction of the bootstrap switch's top-side pMOS conducts into its own well by up to 0.98 V on the extraction at ff_hot, because the boosted node and that well can charge only through it until the device turns on. It lasts only while the supplies ramp and is listed in ``signoff/pending``.
+adc_dc starts every corner from unpowered supplies, which ramp to their values in 100 ns. The logic is reset while the supplies settle and then holds ``sample`` low for two cycles so that the bootstrap capacitors charge before the first track. The first conversion after reset is valid. While the supply ramps in 20 ns, as in the bootstrap overstress test, the source junction of the bootstrap switch's top-side pMOS conducts into its own well by 0.98 V on the extraction at ff_hot, and by more at tt and ss_cold, because the boosted node and that well can charge only through it until the device turns on, and the device turns on later at those corners. It lasts only while the supplies ramp and is listed in ``signoff/pending``.
 
 Open items
 ----------
@@ -454,6 +454,6 @@ Every row of the specification is met, the stretch row of 58 dB SNDR on the mode
 
 - The comparator's decision time misses its design target of 1.5 ns at ss_cold (1.77 ns) and ff_hot (1.52 ns), against the specification's 3 ns limit, which it meets.
 - The logic draws 43.3 uA at 2 MS/s and 15.5 uA at 250 kS/s against design targets of 40 uA and 12 uA.
-- While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by up to 0.98 V.
+- While the supply ramps, the source junction of the bootstrap switch's top-side pMOS is forward-biased by 0.98 V at ff_hot, and by more at tt and ss_cold.
 - One array's mid-scale DNL on its own bench reaches -0.22 and +0.31 LSB at three sigma, against a design target of 0.25 LSB, with the limit of 0.5 LSB met. What remains after equal wiring is the kit's MIM mismatch at the 2.09 um unit.
 - The analog blocks draw 40.0 uA at 2 MS/s and tt against a design target of 35 uA, because of the drawn bottom plates' wiring and the drivers' output stage.
